@@ -1,0 +1,222 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = ROOT / "cells" / "sentry_celem2_1" / "sentry_celem2_1.spice"
+
+PROCESSES = ["tt", "ss", "ff", "fs", "sf"]
+TEMPERATURES = [-40, 125]
+SUPPLIES = [1.08, 1.20, 1.32]
+MIN_RATIO = 1.2
+MIN_HOLD = 100.0
+HOLD_PROCESS = "ff"
+HOLD_TEMPERATURE = 125
+
+
+def read_devices(path):
+    lines = []
+    inside = False
+    for raw in path.read_text().splitlines():
+        text = raw.strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:].strip()
+            continue
+        words = text.split()
+        if words[0].lower() == ".subckt" and words[1].lower() == "sentry_celem2_1":
+            inside = True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            lines.append(text)
+    devices = []
+    for line in lines:
+        words = line.split()
+        devices.append({
+            "line": line,
+            "gate": words[2].upper(),
+            "model": words[5].lower(),
+        })
+    return devices
+
+
+def group(devices, path):
+    groups = {"pstack": [], "nstack": [], "pkeeper": [], "nkeeper": []}
+    for device in devices:
+        kind = "p" if device["model"] == "sg13_lv_pmos" else "n"
+        if device["gate"] in ("A", "B"):
+            groups[kind + "stack"].append(device["line"])
+        elif device["gate"] == "Q":
+            groups[kind + "keeper"].append(device["line"])
+    counts = {name: len(lines) for name, lines in groups.items()}
+    if counts != {"pstack": 2, "nstack": 2, "pkeeper": 1, "nkeeper": 1}:
+        sys.exit("unexpected devices in %s: %s" % (path, counts))
+    return groups
+
+
+def degrees(temperature):
+    return ("m%d" % -temperature) if temperature < 0 else str(temperature)
+
+
+def tag(process, supply, temperature):
+    volts = ("%.2f" % supply).replace(".", "p")
+    return "%s_%sv_%sc" % (process, volts, degrees(temperature))
+
+
+def build_deck(groups, process, temperature):
+    deck = ["* sentry_celem2_1 keeper ratio",
+            ".lib cornerMOSlv.lib mos_%s" % process,
+            ".temp %g" % temperature]
+
+    # stack and keeper copied from the cell
+    deck += [".subckt pstack X A B VDD VSS"] + groups["pstack"] + [".ends"]
+    deck += [".subckt nstack X A B VDD VSS"] + groups["nstack"] + [".ends"]
+    deck += [".subckt pkeeper X Q VDD VSS"] + groups["pkeeper"] + [".ends"]
+    deck += [".subckt nkeeper X Q VDD VSS"] + groups["nkeeper"] + [".ends"]
+
+    for index, supply in enumerate(SUPPLIES):
+        vdd = "vdd%d" % index
+        half = supply / 2
+        deck.append("v%s %s 0 %g" % (vdd, vdd, supply))
+
+        # stacks conducting and keepers on, X at mid-rail
+        deck += [
+            "xps%d ps%d 0 0 %s 0 pstack" % (index, index, vdd),
+            "vps%d ps%d 0 %g" % (index, index, half),
+            "xnk%d nk%d %s %s 0 nkeeper" % (index, index, vdd, vdd),
+            "vnk%d nk%d 0 %g" % (index, index, half),
+            "xns%d ns%d %s %s %s 0 nstack" % (index, index, vdd, vdd, vdd),
+            "vns%d ns%d 0 %g" % (index, index, half),
+            "xpk%d pk%d 0 %s 0 pkeeper" % (index, index, vdd),
+            "vpk%d pk%d 0 %g" % (index, index, half),
+        ]
+
+        # off stacks with one input each way, X at the rail it holds
+        deck += [
+            "xnla%d nla%d %s 0 %s 0 nstack" % (index, index, vdd, vdd),
+            "vnla%d nla%d 0 %g" % (index, index, supply),
+            "xnlb%d nlb%d 0 %s %s 0 nstack" % (index, index, vdd, vdd),
+            "vnlb%d nlb%d 0 %g" % (index, index, supply),
+            "xpla%d pla%d %s 0 %s 0 pstack" % (index, index, vdd, vdd),
+            "vpla%d pla%d 0 0" % (index, index),
+            "xplb%d plb%d 0 %s %s 0 pstack" % (index, index, vdd, vdd),
+            "vplb%d plb%d 0 0" % (index, index),
+        ]
+
+    deck += [".control", "op"]
+    for index in range(len(SUPPLIES)):
+        names = ["ps", "nk", "ns", "pk", "nla", "nlb", "pla", "plb"]
+        values = " ".join("$&i(v%s%d)" % (name, index) for name in names)
+        deck.append('echo "currents %d %s"' % (index, values))
+    deck += ["quit", ".endc", ".end"]
+    return "\n".join(deck) + "\n"
+
+
+def parse_currents(text):
+    results = {}
+    for match in re.finditer(r"^currents (\d+) (.+)$", text, re.M):
+        index = int(match.group(1))
+        try:
+            currents = [abs(float(value)) for value in match.group(2).split()]
+        except ValueError:
+            raise ValueError("unreadable currents line: %s" % match.group(0)) from None
+        if index >= len(SUPPLIES) or len(currents) != 8 or not all(currents):
+            raise ValueError("unexpected currents line: %s" % match.group(0))
+        results[SUPPLIES[index]] = currents
+    if len(results) != len(SUPPLIES):
+        raise ValueError("ngspice printed currents for %d of %d supplies" % (len(results), len(SUPPLIES)))
+    return results
+
+
+def simulate(groups, process, temperature, workdir):
+    deck = workdir / ("keeper_%s_%sc.sp" % (process, degrees(temperature)))
+    deck.write_text(build_deck(groups, process, temperature))
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=environment,
+                         capture_output=True, text=True)
+    try:
+        if run.returncode != 0:
+            raise ValueError("ngspice exited with %d" % run.returncode)
+        return parse_currents(run.stdout)
+    except ValueError as error:
+        sys.stderr.write(run.stdout + run.stderr)
+        sys.exit("ngspice failed on %s: %s" % (deck, error))
+
+
+def summarise(ratios, holds):
+    """Worst ratios and hold factor, and whether they meet the sizing rule."""
+    if not ratios or not holds:
+        raise ValueError("no ratio or hold figure to judge")
+    worst_pstack = min(ratios, key=lambda name: ratios[name][0])
+    worst_nstack = min(ratios, key=lambda name: ratios[name][1])
+    worst = min(ratios[worst_pstack][0], ratios[worst_nstack][1])
+    worst_hold = min(holds.values())
+    return {
+        "worst_pstack": worst_pstack,
+        "worst_nstack": worst_nstack,
+        "worst_ratio": worst,
+        "worst_hold": worst_hold,
+        "met": worst >= MIN_RATIO and worst_hold >= MIN_HOLD,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cell", type=Path, default=CELL)
+    parser.add_argument("--workdir", type=Path)
+    arguments = parser.parse_args()
+
+    groups = group(read_devices(arguments.cell), arguments.cell)
+
+    if arguments.workdir:
+        workdir = arguments.workdir
+        workdir.mkdir(parents=True, exist_ok=True)
+    else:
+        workdir = Path(tempfile.mkdtemp(prefix="keeper_"))
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("PDK_ROOT is not set")
+    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    (workdir / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
+
+    ratios = {}
+    holds = {}
+    for process in PROCESSES:
+        for temperature in TEMPERATURES:
+            results = simulate(groups, process, temperature, workdir)
+            for supply, currents in results.items():
+                pstack, nkeeper, nstack, pkeeper = currents[:4]
+                name = tag(process, supply, temperature)
+                ratios[name] = (pstack / nkeeper, nstack / pkeeper)
+
+                # keeper current at mid-rail against the larger off-stack leakage
+                if process == HOLD_PROCESS and temperature == HOLD_TEMPERATURE:
+                    nstack_leak = max(currents[4:6])
+                    pstack_leak = max(currents[6:8])
+                    holds[name] = min(pkeeper / nstack_leak, nkeeper / pstack_leak)
+
+    for name, (pstack_ratio, nstack_ratio) in ratios.items():
+        print("ratio_%s = %.3f" % (name, min(pstack_ratio, nstack_ratio)))
+    summary = summarise(ratios, holds)
+    print("worst_pstack_ratio = %.3f" % ratios[summary["worst_pstack"]][0])
+    print("worst_nstack_ratio = %.3f" % ratios[summary["worst_nstack"]][1])
+    print("worst_ratio = %.3f" % summary["worst_ratio"])
+    for name, hold in holds.items():
+        print("hold_%s = %.0f" % (name, hold))
+    print("worst_hold = %.0f" % summary["worst_hold"])
+
+    sys.stderr.write("pmos stack against nmos keeper is weakest at %s\n" % summary["worst_pstack"])
+    sys.stderr.write("nmos stack against pmos keeper is weakest at %s\n" % summary["worst_nstack"])
+    if not summary["met"]:
+        sys.exit("keeper sizing fails: worst ratio %.3f (at least %.1f), worst hold %.0f (at least %.0f)"
+                 % (summary["worst_ratio"], MIN_RATIO, summary["worst_hold"], MIN_HOLD))
+
+
+if __name__ == "__main__":
+    main()

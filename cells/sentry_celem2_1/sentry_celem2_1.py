@@ -1,0 +1,59 @@
+import sys
+
+from libsentry.layout import Cell, column, track
+
+STACK_N = 0.74
+STACK_P = 1.12
+KEEPER_L = 0.50
+KEEPER_N = 0.15
+KEEPER_P = 0.15
+
+NMOS_BOTTOM = 0.59
+PMOS_BOTTOM = 2.13
+LOWER = 1.55
+UPPER = 1.89
+
+
+def build():
+    cell = Cell("sentry_celem2_1", sites=7)
+
+    # rows: supply, A, stack node, B, X, keeper, supply, output inverter, Q
+    parts_n = ["c", 0.13, ("s", 0.305), 0.13, ("c", 0.11, 0), (KEEPER_L, KEEPER_N), "c", 0.13, ("c", 0.085, 0)]
+    parts_p = ["c", 0.13, ("s", 0.305), 0.13, ("c", 0.11, 0), (KEEPER_L, KEEPER_P), "c", 0.13, ("c", 0.085, 0)]
+    nmos = cell.row("n", 0.12, NMOS_BOTTOM, STACK_N, parts_n)
+    pmos = cell.row("p", 0.12, PMOS_BOTTOM, STACK_P, parts_p)
+    gate_a, gate_b, keeper, inverter = zip(nmos.gates, pmos.gates)
+    for pair in (gate_a, gate_b, keeper, inverter):
+        cell.gate(pair)
+    supply_left, x_node, supply_right, q_node = nmos.contacts
+
+    # supplies
+    for x in (supply_left, supply_right):
+        cell.strap(x, 0, nmos.reach[0][1] + 0.05)
+        cell.strap(x, pmos.reach[0][0] - 0.05, cell.height)
+
+    # state node X and output Q
+    x_low, x_high = nmos.reach[1][0] - 0.05, pmos.reach[1][1] + 0.05
+    cell.strap(x_node, x_low, x_high)
+    cell.label("X", x_node, track(3))
+    cell.strap(q_node, nmos.reach[3][0] - 0.05, pmos.reach[3][1] + 0.05, width=0.26)
+
+    # inputs
+    for name, device, x in (("A", gate_a[0], column(1)), ("B", gate_b[0], column(2))):
+        cell.poly_contact(x, track(4))
+        cell.pin(name, x - 0.105, 1.46, x + 0.105, 1.90, at=(x, track(4)))
+
+    # keeper gate from Q on the lower line, inverter gate from X on the upper line
+    keeper_x = keeper[0].centre
+    cell.poly_contact(keeper_x, LOWER)
+    cell.metal1(keeper_x - 0.13, LOWER - 0.08, q_node + 0.13, LOWER + 0.08)
+    inverter_x = 2.44
+    cell.poly_contact(inverter_x, UPPER)
+    cell.metal1(x_node - 0.08, UPPER - 0.08, inverter_x + 0.13, UPPER + 0.08)
+
+    cell.pin("Q", q_node - 0.13, nmos.reach[3][0] - 0.05, q_node + 0.13, pmos.reach[3][1] + 0.05, at=(column(6), track(6)))
+    return cell
+
+
+if __name__ == "__main__":
+    build().write(sys.argv[1])

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each row below is a fault that they showed with a failing case, the fix taken into the plan, and the test or run that covers it. Where that test does not exist yet, the row of signoff/pending that stands for it is named instead. Row R8.1 comes from a second reading of the plan and the specification, in which nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - The extracted netlist writes each transistor as a subcircuit call, which KLayout's plain SPICE reader turns into calls of empty circuits. The channel graph then has no edge, and the keeperless C-element passes the hold-state rule with a false zero.
+     - high
+     - The hold-state deck reads through a reader delegate that makes sg13_lv_nmos and sg13_lv_pmos calls MOS4 devices. A circuit with no MOS device is an error.
+     - Pending (brief:deck:sentry_holdstate). The rule case without MOS devices, the keeperless copy from its extracted netlist and the device count of sg13g2_stdcell.spice come with the deck.
+   * - DR2
+     - A pin of ordinary width moved 0.01 um off its track still holds a Via1 landing, so an access-point test alone passes it.
+     - high
+     - A separate on-track rule: the label sits on a track crossing and the Metal1 under it is centred there across its narrow side within 0.005 um.
+     - The layout library refuses such a pin when a cell is drawn (tests/test_layout.py, test_pin_shape_off_track). The deck rule, its cases and the fault entry are pending (brief:deck:sentry_template, brief:fault:celem2_pin_off_track).
+   * - DR3
+     - On 2 cores the first characterisation plan took about 59 minutes and signoff with five fault entries about 70, past the 120-minute limit.
+     - high
+     - Batched loads, one thread a run, setup and hold by secant search, a counted run list and a 2-core column in the CI budget.
+     - The CI time of this library on 8 cores is in doc/ci_time.md. The characteriser and the 2-core time are pending (brief:characterise:library, brief:ci:two_cores).
+   * - DR4
+     - The ihp-sg13g2 platform ignores ADDITIONAL_LIBS, so Yosys does not know the library's cells and synthesis stops.
+     - medium
+     - The block gives the library's Liberty in ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS.
+     - Pending (libsentry:routed) until the block runs.
+   * - DR5
+     - Verilog built from fresh Liberty can differ from the committed file by one token although the Liberty agrees within its tolerance.
+     - medium
+     - Verilog is written after characterisation from the committed typical Liberty. Until then it holds the function alone.
+     - The models in cells/CELL/CELL.v hold the function alone. Delays are pending (brief:verilog:delays).
+   * - DR6
+     - Under a layout fault signoff probes only labelled inner nets, so a drift bench on the unlabelled state node of the keeperless copy is void.
+     - medium
+     - Storage nodes are labelled as plain Metal1 text in the top cell and kept out of the LEF.
+     - X of sentry_celem2_1 is labelled (tests/test_layout.py, test_state_node_is_labelled_without_pin), and the LEF writer leaves it out (tests/test_lef.py). The fault entry is pending (brief:fault:celem2_keeper_removed).
+   * - DR7
+     - A Via1 landing on Metal1 track 1 or 8 lies 0.095 um from the rail, against 0.18 um in M1.b, so a pin reached only there passes the template deck and fails the kit's DRC.
+     - medium
+     - Pins and wiring use tracks 2 to 7 (and 11 to 16 in a double cell), and the access-point test keeps the rail spacing.
+     - The layout library refuses a pin label on tracks 1 and 8 (tests/test_layout.py, test_pin_on_rail_track_refused). The deck cases are pending (brief:deck:sentry_template).
+   * - DR8
+     - The characterisation budget of 6 minutes on 8 cores was low by a factor of about 2.5.
+     - medium
+     - Covered by the fix of DR3.
+     - As DR3.
+   * - DR9
+     - A keeper with 20% margin at ss and 125 C loses at fs and -40 C, where a two-high PMOS stack no longer overpowers it.
+     - medium
+     - Keepers are sized at -40 C with the fs and sf models, for a stack current of at least 1.2 times the keeper's with the state node at VDD/2.
+     - The sizing run of benches/celem2_keeper_sizing.sp sets the keeper of sentry_celem2_1. The spec row keeper_margin and the own fs and sf bench are pending (libsentry:spec:keeper_margin, brief:bench:keeper_flip).
+   * - R8.1
+     - HOLD.upset upsets only nodes whose stacks can all be off. In the keeperless HLR latch the latch nodes are held by feedback and never upset, while flipping the C-element output is driven back, so the rule reports nothing although a strike on one latch leaves the C-element floating until the next clock.
+     - medium
+     - The rule upsets every storage node, including nodes held by feedback, lets the cell settle and then looks for floating nodes without a keeper. The keeperless HLR copy becomes a rule case.
+     - Pending (brief:review:hold_upset_all_storage_nodes) until the hold-state rule and sentry_hlrlatch_1 exist.

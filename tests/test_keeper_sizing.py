@@ -1,0 +1,69 @@
+import importlib.util
+
+import pytest
+
+from libsentry import ROOT
+
+spec = importlib.util.spec_from_file_location("keeper_sizing", ROOT / "benches" / "celem2_keeper_sizing.py")
+sizing = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(sizing)
+
+HOLDS = {"ff_1p20v_125c": 1800.0}
+
+
+def test_worst_ratio_in_either_order():
+    ratios = {"fs_1p08v_m40c": (1.96, 12.8), "sf_1p08v_m40c": (3.32, 8.83)}
+    for order in (ratios, dict(reversed(list(ratios.items())))):
+        summary = sizing.summarise(order, HOLDS)
+        assert summary["worst_pstack"] == "fs_1p08v_m40c"
+        assert summary["worst_nstack"] == "sf_1p08v_m40c"
+        assert summary["worst_ratio"] == 1.96
+
+
+def test_worst_ratio_from_the_nmos_side():
+    summary = sizing.summarise({"sf_1p08v_m40c": (3.0, 1.5), "fs_1p08v_m40c": (2.0, 9.0)}, HOLDS)
+    assert summary["worst_ratio"] == 1.5
+
+
+def test_ratio_limit():
+    assert sizing.summarise({"fs": (1.2, 5.0)}, HOLDS)["met"]
+    assert not sizing.summarise({"fs": (1.19, 5.0)}, HOLDS)["met"]
+    assert not sizing.summarise({"sf": (5.0, 1.19)}, HOLDS)["met"]
+
+
+def test_hold_limit():
+    ratios = {"fs": (2.0, 5.0)}
+    assert sizing.summarise(ratios, {"a": 100.0, "b": 500.0})["met"]
+    assert not sizing.summarise(ratios, {"a": 500.0, "b": 99.0})["met"]
+    assert not sizing.summarise(ratios, {"a": 99.0, "b": 500.0})["met"]
+
+
+def test_nothing_to_judge():
+    with pytest.raises(ValueError):
+        sizing.summarise({}, HOLDS)
+
+
+def test_currents_parsed():
+    text = "\n".join("currents %d 1e-4 5e-5 2e-4 2e-5 1e-9 2e-9 3e-9 4e-9" % i for i in range(3))
+    results = sizing.parse_currents(text)
+    assert results[1.2][0] == pytest.approx(1e-4)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "currents 0 1e-4 5e-5",
+    "currents 0 1e-4 nan? 2e-4 2e-5 1e-9 2e-9 3e-9 4e-9\ncurrents 1 1 1 1 1 1 1 1 1\ncurrents 2 1 1 1 1 1 1 1 1",
+    "currents 0 1 1 1 1 1 1 1 1\ncurrents 1 1 1 1 1 1 1 1 1",
+    "currents 0 0 1 1 1 1 1 1 1\ncurrents 1 1 1 1 1 1 1 1 1\ncurrents 2 1 1 1 1 1 1 1 1",
+])
+def test_garbled_output_fails(text):
+    with pytest.raises(ValueError):
+        sizing.parse_currents(text)
+
+
+def test_cell_without_keeper_fails(tmp_path):
+    cell = tmp_path / "sentry_celem2_1.spice"
+    text = (ROOT / "cells" / "sentry_celem2_1" / "sentry_celem2_1.spice").read_text()
+    cell.write_text("\n".join(line for line in text.splitlines() if not line.startswith("XMN4")))
+    with pytest.raises(SystemExit):
+        sizing.group(sizing.read_devices(cell), cell)

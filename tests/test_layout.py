@@ -1,0 +1,158 @@
+import importlib.util
+
+import klayout.db as db
+import pytest
+
+from libsentry import ROOT
+from libsentry import template as templates
+from libsentry.layout import Cell, LayoutError, column, track
+
+CELLS = ["sentry_schmitt_1", "sentry_celem2_1"]
+
+
+def build(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "cells" / name / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.build()
+
+
+def boxes(cell, layer):
+    return [s.dbox for s in cell.top.shapes(cell.layer(layer)).each() if not s.is_text()]
+
+
+def texts(cell, layer="Metal1.text"):
+    return {s.text_string: (round(s.dtext.x, 3), round(s.dtext.y, 3))
+            for s in cell.top.shapes(cell.layer(layer)).each() if s.is_text()}
+
+
+# frame
+
+def test_frame_follows_the_template():
+    cell = Cell("frame", sites=3)
+    t = templates.default()
+    assert boxes(cell, "prBoundary") == [db.DBox(0, 0, 1.44, 3.78)]
+    rails = sorted((b.bottom, b.top, b.width()) for b in boxes(cell, "Metal1"))
+    assert rails == [(-0.22, 0.22, 1.44), (3.56, 4.0, 1.44)]
+    assert boxes(cell, "NWell") == [db.DBox(-0.24, 1.75, 1.68, 4.17)]
+    assert sorted((b.bottom, b.top) for b in boxes(cell, "pSD")) == [(-0.18, 0.18), (1.76, 3.6)]
+    contacts = sorted(round(b.center().x, 3) for b in boxes(cell, "Cont") if b.center().y < 1)
+    assert contacts == [0.24, 0.72, 1.2]
+    assert texts(cell) == {"VSS": (0.72, 0.0), "VDD": (0.72, 3.78)}
+    assert t.get("rails.width") == 0.44
+
+
+def test_double_frame_has_vss_outside():
+    cell = Cell("frame2", sites=2, height="double")
+    rails = sorted((round(b.center().y, 3), b.height()) for b in boxes(cell, "Metal1"))
+    assert [y for y, _ in rails] == [0.0, 3.78, 7.56]
+    names = [name for name, _ in sorted(
+        ((s.text_string, s.dtext.y) for s in cell.top.shapes(cell.layer("Metal1.text")).each()),
+        key=lambda item: item[1])]
+    assert names == ["VSS", "VDD", "VSS"]
+
+
+# sizes and grid
+
+def test_off_grid_width():
+    cell = Cell("grid", sites=3)
+    cell.metal1(0.5, 1.0, 0.665, 1.3)
+    with pytest.raises(LayoutError, match="off the"):
+        cell.metal1(0.5, 1.0, 0.6625, 1.3)
+
+
+def test_gate_length_limit():
+    cell = Cell("length", sites=4)
+    cell.row("n", 0.12, 0.59, 0.74, ["c", 0.13, "c"])
+    with pytest.raises(LayoutError, match="gate length 0.125"):
+        cell.row("n", 0.12, 0.59, 0.74, ["c", 0.125, "c"])
+
+
+def test_channel_width_limit():
+    cell = Cell("width", sites=4)
+    cell.row("n", 0.12, 0.59, 0.15, ["s", 0.13, "s"])
+    with pytest.raises(LayoutError, match="channel width 0.145"):
+        cell.row("n", 0.12, 0.59, 0.145, ["s", 0.13, "s"])
+    with pytest.raises(LayoutError, match="channel width 0.145"):
+        cell.row("n", 0.12, 0.59, 0.74, ["c", (0.5, 0.145), "c"])
+
+
+def test_shared_diffusion_limit():
+    cell = Cell("shared", sites=4)
+    with pytest.raises(LayoutError, match="shared diffusion 0.175"):
+        cell.row("n", 0.12, 0.59, 0.74, ["c", 0.13, ("s", 0.175), 0.13, "c"])
+
+
+def test_contacted_row_positions():
+    cell = Cell("row", sites=4)
+    row = cell.row("n", 0.12, 0.59, 0.74, ["c", 0.13, "c"])
+    assert row.contacts == [0.27, 0.78]
+    assert (row.gates[0].left, row.gates[0].right) == (0.46, 0.59)
+    assert row.reach == [(0.71, 1.21), (0.71, 1.21)]
+
+
+def test_narrow_gate_keeps_poly_off_wide_diffusion():
+    cell = Cell("neck", sites=5)
+    row = cell.row("n", 0.12, 0.59, 0.74, ["c", (0.5, 0.15), "c"])
+    gate = row.gates[0]
+    assert (gate.bottom, gate.top) == (0.59, 0.74)
+    wide = [b for b in boxes(cell, "Activ") if 0.4 < b.center().y < 1.5 and b.height() > 0.7]
+    assert all(b.right <= gate.left - 0.07 or b.left >= gate.right + 0.07 for b in wide)
+
+
+# pins
+
+def test_pin_on_track():
+    cell = Cell("pin", sites=4)
+    cell.pin("A", column(1) - 0.105, 1.46, column(1) + 0.105, 1.90, at=(column(1), track(4)))
+    assert cell.pins["A"] == (0.375, 1.46, 0.585, 1.9)
+
+
+def test_pin_label_off_track():
+    cell = Cell("pin", sites=4)
+    with pytest.raises(LayoutError, match="off the Metal2 tracks"):
+        cell.pin("A", 0.385, 1.46, 0.595, 1.90, at=(0.49, track(4)))
+    with pytest.raises(LayoutError, match="off the Metal1 pin tracks"):
+        cell.pin("A", 0.375, 1.47, 0.585, 1.91, at=(0.48, 1.69))
+
+
+def test_pin_shape_off_track():
+    cell = Cell("pin", sites=4)
+    cell.pin("B", 0.38, 1.46, 0.59, 1.90, at=(0.48, track(4)))
+    with pytest.raises(LayoutError, match="not centred"):
+        cell.pin("A", 0.385, 1.46, 0.595, 1.90, at=(0.48, track(4)))
+
+
+def test_pin_on_rail_track_refused():
+    cell = Cell("pin", sites=4)
+    with pytest.raises(LayoutError, match="off the Metal1 pin tracks"):
+        cell.pin("A", 0.375, 0.275, 0.585, 0.565, at=(0.48, track(1)))
+    with pytest.raises(LayoutError, match="off the Metal1 pin tracks"):
+        cell.pin("A", 0.375, 3.215, 0.585, 3.505, at=(0.48, track(8)))
+
+
+# library cells
+
+@pytest.mark.parametrize("name", CELLS)
+def test_cell_builds_on_the_row(name, tmp_path):
+    cell = build(name)
+    t = templates.default()
+    assert cell.width / 0.48 == pytest.approx(round(cell.width / 0.48))
+    assert cell.height == t.height("single")
+    labels = texts(cell)
+    assert cell.pins
+    for pin in cell.pins:
+        x, y = labels[pin]
+        assert x in t.metal2_tracks(cell.width)
+        assert y in t.metal1_tracks("single")
+    path = cell.write(tmp_path / f"{name}.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    assert layout.cell(name) is not None
+
+
+def test_state_node_is_labelled_without_pin():
+    cell = build("sentry_celem2_1")
+    assert "X" in texts(cell)
+    assert "X" not in cell.pins
+    assert set(cell.pins) == {"A", "B", "Q"}

@@ -1,0 +1,38 @@
+# libsentry
+
+libsentry is an add-on rule kit and a small cell library for the standard-cell rows of the IHP SG13G2 PDK (sg13g2_stdcell, 3.78 um rows, 0.48 um CoreSite). The cells come from the PDFSR latch of "A transient pulse dually filterable and online self-recoverable latch" and from the C-element circuits that it builds on. Each cell is drawn by a klayout.db script on the row template in template/sg13g2_sentry.yaml, so it abuts the kit's own cells and is tied to its wells the way they are.
+
+## Cells
+
+| cell | function | height | status |
+|---|---|---|---|
+| sentry_schmitt_1 | Schmitt inverter, Y = !A | single | drawn |
+| sentry_celem2_1 | 2-input C-element with weak keeper, Q follows A and B when they agree | single | drawn |
+
+The other cells of the plan are listed in signoff/pending until they are drawn.
+
+## Commands
+
+    make          builds every cell (build/gds) and its LEF (build/lef)
+    make test     builds, extracts with signoff, runs pytest and ends with signoff run
+
+`make test` is the test command, and .ci/run calls it after it has installed the Python package in build/venv.
+
+## Tools
+
+The flow needs the SG13G2 PDK under $PDK_ROOT, KLayout with its Python module (the Python named by $PYTHON_EXE), Magic, Netgen, ngspice and `signoff`. `signoff` is the sign-off command of the machine. `make test` ends with `signoff run signoff/libsentry.toml`, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
+
+## Layout
+
+| path | contents |
+|---|---|
+| template/ | row template |
+| cells/CELL/ | layout script, schematic, Verilog model |
+| libsentry/ | drawing library, template loader, LEF writer |
+| lef/ | committed LEF, and the DoubleHeightSite declaration |
+| benches/ | ngspice benches |
+| signoff/ | sign-off configuration, locked limits, pending list |
+| tests/ | pytest tests |
+| doc/ | design review and run records |
+
+Committed LEF files are written by `python -m libsentry.views.lef` and must equal the rebuilt ones.
