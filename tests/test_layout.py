@@ -5,7 +5,7 @@ import pytest
 
 from libsentry import ROOT
 from libsentry import template as templates
-from libsentry.layout import Cell, LayoutError, column, track
+from libsentry.layout import Cell, LayoutError
 
 CELLS = ["sentry_schmitt_1", "sentry_celem2_1"]
 
@@ -104,31 +104,31 @@ def test_narrow_gate_keeps_poly_off_wide_diffusion():
 
 def test_pin_on_track():
     cell = Cell("pin", sites=4)
-    cell.pin("A", column(1) - 0.105, 1.46, column(1) + 0.105, 1.90, at=(column(1), track(4)))
+    cell.pin("A", cell.column(1) - 0.105, 1.46, cell.column(1) + 0.105, 1.90, at=(cell.column(1), cell.track(4)))
     assert cell.pins["A"] == (0.375, 1.46, 0.585, 1.9)
 
 
 def test_pin_label_off_track():
     cell = Cell("pin", sites=4)
     with pytest.raises(LayoutError, match="off the Metal2 tracks"):
-        cell.pin("A", 0.385, 1.46, 0.595, 1.90, at=(0.49, track(4)))
+        cell.pin("A", 0.385, 1.46, 0.595, 1.90, at=(0.49, cell.track(4)))
     with pytest.raises(LayoutError, match="off the Metal1 pin tracks"):
         cell.pin("A", 0.375, 1.47, 0.585, 1.91, at=(0.48, 1.69))
 
 
 def test_pin_shape_off_track():
     cell = Cell("pin", sites=4)
-    cell.pin("B", 0.38, 1.46, 0.59, 1.90, at=(0.48, track(4)))
+    cell.pin("B", 0.38, 1.46, 0.59, 1.90, at=(0.48, cell.track(4)))
     with pytest.raises(LayoutError, match="not centred"):
-        cell.pin("A", 0.385, 1.46, 0.595, 1.90, at=(0.48, track(4)))
+        cell.pin("A", 0.385, 1.46, 0.595, 1.90, at=(0.48, cell.track(4)))
 
 
 def test_pin_on_rail_track_refused():
     cell = Cell("pin", sites=4)
     with pytest.raises(LayoutError, match="off the Metal1 pin tracks"):
-        cell.pin("A", 0.375, 0.275, 0.585, 0.565, at=(0.48, track(1)))
+        cell.pin("A", 0.375, 0.275, 0.585, 0.565, at=(0.48, cell.track(1)))
     with pytest.raises(LayoutError, match="off the Metal1 pin tracks"):
-        cell.pin("A", 0.375, 3.215, 0.585, 3.505, at=(0.48, track(8)))
+        cell.pin("A", 0.375, 3.215, 0.585, 3.505, at=(0.48, cell.track(8)))
 
 
 # library cells

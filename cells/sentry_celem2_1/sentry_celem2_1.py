@@ -1,6 +1,6 @@
 import sys
 
-from libsentry.layout import Cell, column, track
+from libsentry.layout import Cell
 
 STACK_N = 0.74
 STACK_P = 1.12
@@ -32,26 +32,27 @@ def build():
         cell.strap(x, 0, nmos.reach[0][1] + 0.05)
         cell.strap(x, pmos.reach[0][0] - 0.05, cell.height)
 
-    # state node X and output Q
-    x_low, x_high = nmos.reach[1][0] - 0.05, pmos.reach[1][1] + 0.05
-    cell.strap(x_node, x_low, x_high)
-    cell.label("X", x_node, track(3))
-    cell.strap(q_node, nmos.reach[3][0] - 0.05, pmos.reach[3][1] + 0.05, width=0.26)
+    # state node
+    cell.strap(x_node, nmos.reach[1][0] - 0.05, pmos.reach[1][1] + 0.05)
+    cell.label("X", x_node, cell.track(3))
 
     # inputs
-    for name, device, x in (("A", gate_a[0], column(1)), ("B", gate_b[0], column(2))):
-        cell.poly_contact(x, track(4))
-        cell.pin(name, x - 0.105, 1.46, x + 0.105, 1.90, at=(x, track(4)))
+    for name, x in (("A", cell.column(1)), ("B", cell.column(2))):
+        cell.poly_contact(x, cell.track(4))
+        cell.pin(name, x - 0.105, 1.46, x + 0.105, 1.90, at=(x, cell.track(4)))
 
     # keeper gate from Q on the lower line, inverter gate from X on the upper line
     keeper_x = keeper[0].centre
     cell.poly_contact(keeper_x, LOWER)
     cell.metal1(keeper_x - 0.13, LOWER - 0.08, q_node + 0.13, LOWER + 0.08)
+    # the inverter's pad sits left of its gate to keep the upper line clear of the Q strap
     inverter_x = 2.44
     cell.poly_contact(inverter_x, UPPER)
     cell.metal1(x_node - 0.08, UPPER - 0.08, inverter_x + 0.13, UPPER + 0.08)
 
-    cell.pin("Q", q_node - 0.13, nmos.reach[3][0] - 0.05, q_node + 0.13, pmos.reach[3][1] + 0.05, at=(column(6), track(6)))
+    # output
+    q_low, q_high = nmos.reach[3][0] - 0.05, pmos.reach[3][1] + 0.05
+    cell.pin("Q", q_node - 0.13, q_low, q_node + 0.13, q_high, at=(cell.column(6), cell.track(6)))
     return cell
 
 

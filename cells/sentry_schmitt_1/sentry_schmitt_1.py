@@ -1,6 +1,6 @@
 import sys
 
-from libsentry.layout import Cell, column, track
+from libsentry.layout import Cell
 
 SERIES_N = 0.42
 SERIES_P = 0.64
@@ -49,16 +49,16 @@ def build():
     cell.metal1(node_n_x - 0.08, NODE_P - 0.08, node_fb_x + 0.08, NODE_P + 0.08)
 
     # input A on a poly bridge across both gates
-    cell.rect("GatPoly", first[0].left, track(4) - 0.15, second[0].right, track(4) + 0.15)
-    cell.poly_contact(column(2), track(4))
-    cell.pin("A", column(2) - 0.105, 1.46, column(2) + 0.105, 1.90, at=(column(2), track(4)))
+    cell.rect("GatPoly", first[0].left, cell.track(4) - 0.15, second[0].right, cell.track(4) + 0.15)
+    cell.poly_contact(cell.column(2), cell.track(4))
+    cell.pin("A", cell.column(2) - 0.105, 1.46, cell.column(2) + 0.105, 1.90, at=(cell.column(2), cell.track(4)))
 
     # output Y, which also drives the feedback gates
     y_low, y_high = nmos.reach[2][0] - 0.05, pmos.reach[2][1] + 0.05
     feedback_pad = feedback[0].left - 0.07
-    cell.poly_contact(feedback_pad, track(4))
-    cell.metal1(y_x, track(4) - 0.08, feedback_pad + 0.13, track(4) + 0.08)
-    cell.pin("Y", y_x - 0.13, y_low, y_x + 0.13, y_high, at=(column(3), track(6)))
+    cell.poly_contact(feedback_pad, cell.track(4))
+    cell.metal1(y_x, cell.track(4) - 0.08, feedback_pad + 0.13, cell.track(4) + 0.08)
+    cell.pin("Y", y_x - 0.13, y_low, y_x + 0.13, y_high, at=(cell.column(3), cell.track(6)))
     return cell
 
 

@@ -16,7 +16,6 @@ CONTACT_TO_GATE = 0.11
 POLY_ENDCAP = 0.18
 POLY_PAD = 0.30
 METAL1_MIN = 0.16
-METAL1_ENDCAP = 0.05
 NECK = 0.08
 
 
@@ -50,10 +49,6 @@ class Row:
         self.width = width
         self.gates = gates
         self.contacts = contacts
-
-    @property
-    def top(self):
-        return round(self.bottom + self.width, 6)
 
 
 class Cell:
@@ -89,11 +84,6 @@ class Cell:
             raise LayoutError(f"{self.name}: empty {layer} box {left} {bottom} {right} {top}")
         self.top.shapes(self.layer(layer)).insert(db.DBox(left, bottom, right, top))
         return (left, bottom, right, top)
-
-    def polygon(self, layer, points):
-        for x, y in points:
-            self._grid(round(x, 6), round(y, 6))
-        self.top.shapes(self.layer(layer)).insert(db.DPolygon([db.DPoint(x, y) for x, y in points]))
 
     # frame: boundary, rails, taps, wells, implants
     def _frame(self):
@@ -247,6 +237,15 @@ class Cell:
     def metal2(self, left, bottom, right, top):
         return self.rect("Metal2", left, bottom, right, top)
 
+    # tracks
+    def track(self, k):
+        """Height of Metal1 track k."""
+        return round(self.template.get("tracks.metal1.offset") + self.template.get("tracks.metal1.pitch") * k, 6)
+
+    def column(self, k):
+        """Position of Metal2 track k."""
+        return round(self.template.get("tracks.metal2.offset") + self.template.get("tracks.metal2.pitch") * k, 6)
+
     # pins and labels
     def text(self, name, x, y, pin=False, layer="Metal1.text"):
         self._grid(x, y)
@@ -286,10 +285,3 @@ class Cell:
         self.layout.write(str(path), options)
         return path
 
-
-def track(k):
-    return round(0.42 * k, 6)
-
-
-def column(k):
-    return round(0.48 * k, 6)
