@@ -1,14 +1,16 @@
 PYTHON ?= python3
+export PYTHON
 CELLS := sentry_schmitt_1 sentry_celem2_1
 CONFIG := signoff/libsentry.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gds lef extract pytest signoff test clean
+.PHONY: all gds lef extract pytest signoff test qa qa-library qa-kit clean
 .SECONDEXPANSION:
 
 all: gds lef
@@ -26,13 +28,23 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.v libsentry/views/lef.py
 extract: $(GDS)
 	signoff extract $(CONFIG) $(CELLS)
 
+qa: qa-library qa-kit
+
+qa-library: $(GDS) $(LEF)
+	$(PYTHON) -m libsentry qa $(GDS:%=--gds %) $(LEF:%=--lef %) --report build/qa/library
+
+# the kit's own cells are known to break some template rules, so their run only reports
+qa-kit:
+	$(PYTHON) -m libsentry qa --gds $(KIT)/gds/sg13g2_stdcell.gds --lef $(KIT)/lef/sg13g2_stdcell.lef \
+		--report-only --report build/qa/kit --markdown build/qa/kit/findings.md
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	signoff run $(CONFIG)
 
-test: all extract pytest
+test: all extract qa pytest
 	signoff run $(CONFIG)
 
 clean:

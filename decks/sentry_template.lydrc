@@ -62,7 +62,22 @@ def t(key)
   node
 end
 
+REQUIRED = %w[
+  kit grid heights.single heights.double
+  sites.single.name sites.single.width sites.single.height sites.double.name sites.double.width sites.double.height
+  rails.layer rails.width rails.single.VSS rails.single.VDD rails.double.VSS rails.double.VDD
+  tracks.metal1.direction tracks.metal1.pitch tracks.metal1.offset tracks.metal1.single tracks.metal1.double
+  tracks.metal2.direction tracks.metal2.pitch tracks.metal2.offset
+  nwell.overhang nwell.single nwell.double psd.overhang psd.tap.single psd.tap.double psd.pmos.single psd.pmos.double
+  taps.ptap.single taps.ptap.double taps.ntap.single taps.ntap.double taps.contact taps.contact_x0 taps.contact_pitch
+  boundary.layer via1.size via1.metal1_enclosure via1.metal2_enclosure
+  spacing.metal1 spacing.metal1_wide spacing.metal1_wide_run spacing.metal1_wide_width spacing.metal2 layers
+]
+REQUIRED.each { |key| t(key) }
 stop("template is for kit #{t('kit').inspect}, the deck knows only ihp-sg13g2") unless t("kit") == "ihp-sg13g2"
+%w[boundary.layer rails.layer].each do |key|
+  stop("template #{key} names #{t(key).inspect}, which is not in its layers") unless t("layers").key?(t(key))
+end
 
 # layout
 layout = RBA::Layout.new
@@ -272,10 +287,12 @@ names.each do |name|
   macro = MACROS[name]
 
   # boundary
-  boundary = region(layout, cell, "prBoundary")
-  stop("cell #{name} has no prBoundary") if boundary.is_empty?
+  boundary_layer = layer_of(layout, t("boundary.layer"))
+  shapes = boundary_layer.nil? ? [] : cell.shapes(boundary_layer).each.to_a
+  stop("cell #{name} has no prBoundary") if shapes.empty?
+  boundary = region(layout, cell, t("boundary.layer"))
   outline = boundary.bbox
-  unless boundary.count == 1 && boundary.is_box? && outline.left == 0 && outline.bottom == 0
+  unless shapes.size == 1 && shapes[0].is_box? && outline.left == 0 && outline.bottom == 0
     finding.call(name, "TPL.boundary", "prBoundary is not one box from (0, 0): #{outline.to_dtype(DBU)}", outline)
   end
   width_dbu, height_dbu = outline.right, outline.top
@@ -310,7 +327,7 @@ names.each do |name|
     next
   end
 
-  metal1 = region(layout, cell, "Metal1")
+  metal1 = region(layout, cell, t("rails.layer"))
   labels = texts(layout, cell, %w[Metal1.pin Metal1.text Metal2.pin Metal2.text])
 
   # rails
@@ -380,6 +397,10 @@ names.each do |name|
     difference = (activ & window) ^ RBA::Region.new(strip)
     difference.each { |p| finding.call(name, "TPL.tap", "tap Activ from #{bottom} to #{top} differs here", p.bbox) }
     middle = (bottom + top) / 2.0
+    (RBA::Region.new(cell.begin_shapes_rec(layer_of(layout, "Cont"))) & RBA::Region.new(strip)).each do |polygon|
+      next if polygon.is_box? && polygon.bbox.width == um(size) && polygon.bbox.height == um(size)
+      finding.call(name, "TPL.tap", "tap contact is not a #{size} um square", polygon.bbox)
+    end
     (width_dbu / site_width).times do |k|
       x = t("taps.contact_x0") + t("taps.contact_pitch") * k
       want = RBA::Region.new(box(x - size / 2.0, middle - size / 2.0, x + size / 2.0, middle + size / 2.0))

@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - A pin of ordinary width moved 0.01 um off its track still holds a Via1 landing, so an access-point test alone passes it.
      - high
      - A separate on-track rule: the label sits on a track crossing and the Metal1 under it is centred there across its narrow side within 0.005 um.
-     - The layout library refuses such a pin when a cell is drawn (tests/test_layout.py, test_pin_shape_off_track). The deck rule, its cases and the fault entry are pending (brief:deck:sentry_template, brief:fault:celem2_pin_off_track).
+     - The layout library refuses such a pin when a cell is drawn (tests/test_layout.py, test_pin_shape_off_track). The deck rule TPL.pin_on_track has its cases in tests/cases/TPL.pin_on_track, among them pin B of sentry_celem2_1 moved 0.01 um in x and in y at its usual width (tests/test_template_cases.py). The fault pin_off_track of signoff/libsentry.toml applies tests/faults/pin_off_track.patch and must make `make qa-library` print TPL.pin_on_track.
    * - DR3
      - On 2 cores the first characterisation plan took about 59 minutes and signoff with five fault entries about 70, past the 120-minute limit.
      - high
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - A Via1 landing on Metal1 track 1 or 8 lies 0.095 um from the rail, against 0.18 um in M1.b, so a pin reached only there passes the template deck and fails the kit's DRC.
      - medium
      - Pins and wiring use tracks 2 to 7 (and 11 to 16 in a double cell), and the access-point test keeps the rail spacing.
-     - The layout library refuses a pin label on tracks 1 and 8 (tests/test_layout.py, test_pin_on_rail_track_refused). The deck cases are pending (brief:deck:sentry_template).
+     - The layout library refuses a pin label on tracks 1 and 8 (tests/test_layout.py, test_pin_on_rail_track_refused). TPL.pin_reach has a pin reached only on track 1 as its past case and one on track 2 as its inside case (tests/cases/TPL.pin_reach, run by tests/test_template_cases.py).
    * - DR8
      - The characterisation budget of 6 minutes on 8 cores was low by a factor of about 2.5.
      - medium

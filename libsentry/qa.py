@@ -1,7 +1,10 @@
 import os
+import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
+import klayout.db as db
 import klayout.rdb as rdb
 
 from libsentry import ROOT
@@ -87,3 +90,207 @@ def run_deck(gds, lef, cells, workdir, template=TEMPLATE):
         message = done.stderr.strip().splitlines()[-1] if done.stderr.strip() else f"exit {done.returncode}"
         raise QaError(message)
     return read_report(report, set(cells) if cells else None)
+
+
+# merging
+
+def merge_gds(paths, out):
+    """Copy every top cell of the GDS files into one layout, written to out."""
+    merged = None
+    tops = []
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise QaError(f"cannot read GDS {path}")
+        layout = db.Layout()
+        try:
+            layout.read(str(path))
+        except RuntimeError as error:
+            raise QaError(f"cannot read GDS {path}: {str(error).splitlines()[0]}") from None
+        if layout.cells() == 0:
+            raise QaError(f"GDS {path} holds no cell")
+        if merged is None:
+            merged = db.Layout()
+            merged.dbu = layout.dbu
+        for cell in layout.top_cells():
+            if merged.has_cell(cell.name):
+                raise QaError(f"cell {cell.name} of {path} appears twice")
+            target = merged.create_cell(cell.name)
+            target.copy_tree(cell)
+            tops.append(cell.name)
+    if merged is None:
+        raise QaError("no GDS given")
+    merged.write(str(out))
+    return tops, {cell.name for cell in merged.each_cell()}
+
+
+def _lef_macros(path):
+    """Header lines and (name, lines) of every MACRO of one LEF file."""
+    try:
+        text = Path(path).read_bytes().decode("utf-8")
+    except OSError:
+        raise QaError(f"cannot read LEF {path}") from None
+    except UnicodeDecodeError:
+        raise QaError(f"LEF {path} is not a text file") from None
+
+    header, macros = [], []
+    macro, pin, definitions = None, None, False
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if macro is None:
+            # PROPERTYDEFINITIONS has lines that begin with MACRO too
+            if words[:1] == ["PROPERTYDEFINITIONS"]:
+                definitions = True
+            elif words[:2] == ["END", "PROPERTYDEFINITIONS"]:
+                definitions = False
+            if definitions:
+                header.append(line)
+            elif words[:1] == ["MACRO"] and len(words) >= 2:
+                macro = (words[1], [line])
+            elif not macros and words[:2] != ["END", "LIBRARY"]:
+                header.append(line)
+            continue
+        macro[1].append(line)
+        if words[:1] == ["PIN"] and len(words) >= 2 and pin is None:
+            pin = words[1]
+        elif words[:1] == ["END"] and len(words) >= 2:
+            # a pin may share the name of its macro
+            if pin is not None and words[1] == pin:
+                pin = None
+            elif words[1] == macro[0]:
+                macros.append(macro)
+                macro = None
+        elif words[:1] == ["MACRO"]:
+            raise QaError(f"LEF {path} line {number}: MACRO {macro[0]} has no END")
+    if macro is not None:
+        raise QaError(f"LEF {path}: MACRO {macro[0]} has no END")
+    if not macros:
+        raise QaError(f"LEF {path} holds no MACRO")
+    return header, macros
+
+
+def merge_lef(paths, out):
+    """Write the MACROs of every LEF file under the header of the first."""
+    header, names, body = None, [], []
+    for path in paths:
+        lines, macros = _lef_macros(path)
+        if header is None:
+            header = lines
+        for name, text in macros:
+            if name in names:
+                raise QaError(f"MACRO {name} of {path} appears twice")
+            names.append(name)
+            body += text + [""]
+    if header is None:
+        raise QaError("no LEF given")
+    while header and not header[-1].strip():
+        header.pop()
+    Path(out).write_text("\n".join(header + [""] + body + ["END LIBRARY", ""]))
+    return names
+
+
+# checking
+
+def chunks(cells, count):
+    """Split the cells into at most count runs of nearly equal size, in order."""
+    count = max(1, min(count, len(cells)))
+    size, extra = divmod(len(cells), count)
+    parts, start = [], 0
+    for index in range(count):
+        end = start + size + (1 if index < extra else 0)
+        parts.append(cells[start:end])
+        start = end
+    return parts
+
+
+def check(gds, lef, cells, workdir, workers):
+    """Run the deck over the cells in parallel chunks and join the findings."""
+    if not cells:
+        raise QaError("no cell to check")
+    workdir = Path(workdir)
+    for stale in workdir.glob("worker_*"):
+        shutil.rmtree(stale)
+    parts = chunks(list(cells), workers)
+    findings, errors, checked = {}, [], []
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = {pool.submit(run_deck, gds, lef, part, workdir / f"worker_{index}"): (index, part)
+                for index, part in enumerate(parts)}
+        for run in as_completed(runs):
+            index, part = runs[run]
+            try:
+                found = run.result()
+            except Exception as error:
+                errors.append(f"worker_{index}: {error}")
+                continue
+            checked += part
+            for key, messages in found.items():
+                findings.setdefault(key, []).extend(messages)
+    if errors:
+        raise QaError("; ".join(sorted(errors)))
+
+    # every cell exactly once
+    if sorted(checked) != sorted(cells) or len(set(checked)) != len(checked):
+        raise QaError(f"{len(checked)} cells were checked, {len(cells)} were asked for")
+    return findings, len(checked)
+
+
+# reports
+
+def counts(findings):
+    """Number of findings per rule, every rule listed."""
+    total = dict.fromkeys(RULES, 0)
+    for (_, rule), messages in findings.items():
+        total[rule] += len(messages)
+    return total
+
+
+def _columns(rows):
+    widths = [max(len(row[index]) for row in rows) for index in range(len(rows[0]))]
+    return ["  ".join(text.ljust(width) if index == 0 else text.rjust(width)
+                      for index, (text, width) in enumerate(zip(row, widths))).rstrip()
+            for row in rows]
+
+
+def table(findings):
+    """Findings per cell and rule, one row a cell with findings, one column a rule that found any."""
+    if not findings:
+        return []
+    rules = [rule for rule in RULES if any(key[1] == rule for key in findings)]
+    rows = [["cell"] + rules]
+    for cell in sorted({key[0] for key in findings}):
+        rows.append([cell] + [str(len(findings.get((cell, rule), []))) for rule in rules])
+    return _columns(rows)
+
+
+def summary(findings, checked):
+    parts = ", ".join(f"{rule} {count}" for rule, count in counts(findings).items())
+    return f"{checked} {'cell' if checked == 1 else 'cells'} checked, findings: {parts}"
+
+
+def details(findings):
+    """One line a finding: cell, rule and message."""
+    lines = []
+    for cell, rule in sorted(findings, key=lambda key: (key[0], RULES.index(key[1]))):
+        lines += [f"{cell}  {rule}  {message}" for message in findings[(cell, rule)]]
+    return lines
+
+
+def text_report(findings, checked, unchecked=()):
+    lines = table(findings) or ["no findings"]
+    lines += ["", summary(findings, checked)]
+    lines += [f"not checked: {note}" for note in unchecked]
+    if findings:
+        lines += [""] + details(findings)
+    return "\n".join(lines) + "\n"
+
+
+def markdown_report(findings, checked, command, unchecked=()):
+    cells = {rule: sorted({cell for cell, found in findings if found == rule}) for rule in RULES}
+    lines = [f"Written by `sentry qa` with the command `{command}`.", ""]
+    found = len({cell for cell, _ in findings})
+    lines.append(f"{checked} {'cell was' if checked == 1 else 'cells were'} checked and {found} of them have findings.")
+    lines += [f"Not checked: {note}." for note in unchecked]
+    lines += ["", "| rule | cells | cell names |", "|---|---|---|"]
+    for rule in RULES:
+        lines.append(f"| {rule} | {len(cells[rule])} | {', '.join(cells[rule])} |")
+    return "\n".join(lines) + "\n"

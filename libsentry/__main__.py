@@ -1,0 +1,119 @@
+import argparse
+import os
+import shlex
+import sys
+from pathlib import Path
+
+from libsentry import qa
+
+
+def _shown(argument):
+    """An argument as it would be typed, with the PDK under $PDK_ROOT and repository paths relative."""
+    pdk = os.environ.get("PDK_ROOT")
+    if pdk and argument.startswith(pdk.rstrip("/") + "/"):
+        return "$PDK_ROOT/" + shlex.quote(argument[len(pdk.rstrip("/")) + 1:])
+    try:
+        path = Path(argument)
+        if path.is_absolute():
+            return shlex.quote(str(path.relative_to(Path.cwd())))
+    except ValueError:
+        pass
+    return shlex.quote(argument)
+
+
+def _program():
+    if Path(sys.argv[0]).name == "__main__.py":
+        return "python -m libsentry"
+    return "sentry"
+
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="sentry", description="libsentry tools")
+    commands = parser.add_subparsers(dest="command", required=True)
+    check = commands.add_parser("qa", prog="sentry qa", help="check cells against the row template")
+    check.add_argument("--gds", action="append", required=True, metavar="FILE", help="GDS file, repeatable")
+    check.add_argument("--lef", action="append", required=True, metavar="FILE", help="LEF file, repeatable")
+    check.add_argument("--cell", action="append", metavar="NAME", help="check only this cell, repeatable")
+    check.add_argument("--report", metavar="DIR", help="report folder (default build/qa/NAME of the first GDS)")
+    check.add_argument("--report-only", action="store_true", help="exit 0 even when there are findings")
+    check.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1), metavar="N",
+                       help="deck runs at a time (default %(default)s)")
+    check.add_argument("--markdown", metavar="FILE", help="also write a Markdown summary")
+    return parser
+
+
+def run_qa(arguments, argv):
+    if arguments.workers < 1:
+        raise qa.QaError(f"--workers must be at least 1, not {arguments.workers}")
+    report = Path(arguments.report or Path("build", "qa", Path(arguments.gds[0]).stem))
+    report.mkdir(parents=True, exist_ok=True)
+
+    # a failed run must not leave the last run's reports behind
+    for stale in [report / "qa.txt"] + ([Path(arguments.markdown)] if arguments.markdown else []):
+        stale.unlink(missing_ok=True)
+
+    # inputs
+    gds = report / "cells.gds"
+    lef = report / "cells.lef"
+    tops, gds_cells = qa.merge_gds(arguments.gds, gds)
+    macros = qa.merge_lef(arguments.lef, lef)
+
+    # cell list
+    unchecked = []
+    if arguments.cell:
+        cells = list(dict.fromkeys(arguments.cell))
+        for name in cells:
+            if name not in macros:
+                raise qa.QaError(f"cell {name} has no LEF MACRO")
+            if name not in gds_cells:
+                raise qa.QaError(f"cell {name} has no GDS cell")
+    else:
+        cells = [name for name in macros if name in gds_cells]
+        without_gds = [name for name in macros if name not in gds_cells]
+        without_lef = [name for name in tops if name not in macros]
+        if without_gds:
+            unchecked.append("LEF MACRO without GDS cell " + ", ".join(without_gds))
+        if without_lef:
+            unchecked.append("GDS cell without LEF MACRO " + ", ".join(without_lef))
+        if not cells:
+            raise qa.QaError("no LEF MACRO has a GDS cell")
+
+    findings, checked = qa.check(gds, lef, cells, report, arguments.workers)
+
+    # reports
+    text = qa.text_report(findings, checked, unchecked)
+    (report / "qa.txt").write_text(text)
+    print("\n".join(qa.table(findings) or ["no findings"]))
+    print(qa.summary(findings, checked))
+    if findings and not arguments.report_only:
+        print("\n".join(qa.details(findings)))
+    for note in unchecked:
+        print(f"not checked: {note}")
+    print(f"report: {report / 'qa.txt'}")
+    if arguments.markdown:
+        command = " ".join([_program()] + [_shown(argument) for argument in argv])
+        markdown = Path(arguments.markdown)
+        markdown.parent.mkdir(parents=True, exist_ok=True)
+        markdown.write_text(qa.markdown_report(findings, checked, command, unchecked))
+
+    if findings and not arguments.report_only:
+        return 1
+    return 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    arguments = _parser().parse_args(argv)
+    try:
+        return run_qa(arguments, argv)
+    except (qa.QaError, OSError) as error:
+        print(f"sentry {arguments.command}: error: {error}", file=sys.stderr)
+        return 2
+    except Exception as error:
+        # a crash must not exit 1, which would read as findings
+        print(f"sentry {arguments.command}: error: {type(error).__name__}: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

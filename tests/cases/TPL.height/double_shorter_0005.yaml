@@ -1,0 +1,8 @@
+about: double cell with prBoundary and LEF SIZE 7.555 high
+base: case_double_1
+edits:
+  - edge: {layer: prBoundary, at: [1.44, 3.78], side: top, to: 7.555}
+lef:
+  replace:
+    - ["SIZE 2.88 BY 7.56 ;", "SIZE 2.88 BY 7.555 ;"]
+expect: TPL.height

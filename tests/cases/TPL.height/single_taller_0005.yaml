@@ -1,0 +1,8 @@
+about: prBoundary and LEF SIZE 3.785 high, one grid step over a single row
+base: sentry_celem2_1
+edits:
+  - edge: {layer: prBoundary, at: [1.68, 1.89], side: top, to: 3.785}
+lef:
+  replace:
+    - ["SIZE 3.36 BY 3.78 ;", "SIZE 3.36 BY 3.785 ;"]
+expect: TPL.height

@@ -1,0 +1,5 @@
+about: the LEF file does not exist
+base: sentry_schmitt_1
+lef:
+  from: missing
+expect: error

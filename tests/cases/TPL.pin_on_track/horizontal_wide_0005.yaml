@@ -1,0 +1,8 @@
+about: horizontal pin 0.22 tall from the bottom of its track landing, centred 0.005 above the track
+base: case_double_1
+edits:
+  - delete: {layer: [Metal1, Metal1.pin], at: [0.96, 1.68]}
+  - add: {layer: [Metal1, Metal1.pin], box: [0.815, 1.575, 1.105, 1.795]}
+lef:
+  from: edited
+expect: clean

@@ -1,0 +1,8 @@
+about: double cell pin on Metal2 track x = 2.40, the last one inside the cell
+base: case_double_1
+edits:
+  - move: {layer: [Metal1, Metal1.pin], at: [0.96, 1.68], by: [1.44, 0.0]}
+  - move: {text: A, by: [1.44, 0.0]}
+lef:
+  from: edited
+expect: clean

@@ -1,0 +1,7 @@
+about: pin B metal 0.010 right of its track with the label on the track
+base: sentry_celem2_1
+edits:
+  - move: {layer: [Metal1, Metal1.pin], at: [0.96, 1.68], by: [0.01, 0.0]}
+lef:
+  from: edited
+expect: TPL.pin_on_track

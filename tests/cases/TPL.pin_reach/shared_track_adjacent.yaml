@@ -1,0 +1,12 @@
+about: pins A and B reachable only on Metal2 track x = 0.96, on Metal1 tracks 3 and 4
+base: case_double_1
+edits:
+  - delete: {layer: [Metal1, Metal1.pin], at: [0.96, 1.68]}
+  - add: {layer: [Metal1, Metal1.pin], box: [0.815, 1.155, 1.105, 1.365]}
+  - move: {text: A, by: [0.0, -0.42]}
+  - add: {layer: [Metal1, Metal1.pin], box: [0.815, 1.575, 1.105, 1.785]}
+  - add: {text: B, at: [0.96, 1.68]}
+lef:
+  from: edited
+  directions: {B: INPUT}
+expect: TPL.pin_reach

@@ -1,0 +1,7 @@
+about: LEF puts the bottom rail in pin VDD and the top rail in pin VSS, GDS right
+base: sentry_schmitt_1
+lef:
+  replace:
+    - ["RECT 0 -0.22 3.36 0.22 ;", "RECT 0 3.56 3.36 4 ;"]
+    - ["RECT 0 3.56 3.36 4 ;", "RECT 0 -0.22 3.36 0.22 ;"]
+expect: TPL.rail

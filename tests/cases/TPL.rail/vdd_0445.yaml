@@ -1,0 +1,8 @@
+about: VDD rail 0.445 wide, bottom edge 0.005 low, GDS and LEF
+base: sentry_schmitt_1
+edits:
+  - edge: {layer: [Metal1, Metal1.pin], at: [1.68, 3.78], side: bottom, to: 3.555}
+lef:
+  replace:
+    - ["RECT 0 3.56 3.36 4 ;", "RECT 0 3.555 3.36 4 ;"]
+expect: TPL.rail

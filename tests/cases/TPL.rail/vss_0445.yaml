@@ -1,0 +1,8 @@
+about: VSS rail 0.445 wide, top edge 0.005 high, GDS and LEF
+base: sentry_celem2_1
+edits:
+  - edge: {layer: [Metal1, Metal1.pin], at: [1.68, 0.0], side: top, to: 0.225}
+lef:
+  replace:
+    - ["RECT 0 -0.22 3.36 0.22 ;", "RECT 0 -0.22 3.36 0.225 ;"]
+expect: TPL.rail

@@ -1,0 +1,8 @@
+about: VSS rail 0.44 wide but centred 0.005 above y = 0
+base: sentry_celem2_1
+edits:
+  - move: {layer: [Metal1, Metal1.pin], at: [1.68, 0.0], by: [0.0, 0.005]}
+lef:
+  replace:
+    - ["RECT 0 -0.22 3.36 0.22 ;", "RECT 0 -0.215 3.36 0.225 ;"]
+expect: TPL.rail

@@ -14,9 +14,18 @@ The other cells of the plan are listed in signoff/pending until they are drawn.
 ## Commands
 
     make          builds every cell (build/gds) and its LEF (build/lef)
-    make test     builds, extracts with signoff, runs pytest and ends with signoff run
+    make qa       runs the template deck on the library, where it must find nothing, and on sg13g2_stdcell
+    make test     builds, extracts with signoff, runs the template deck and pytest, and ends with signoff run
 
 `make test` is the test command, and .ci/run calls it after it has installed the Python package in build/venv.
+
+## Template deck
+
+decks/sentry_template.lydrc checks a GDS and LEF pair against the row template: heights, width, site, boundary, rails and their nets, NWell, pSD, taps, pins on track crossings, pin access on Metal1 and Metal2, and pin labels. The driver runs it in batch and prints a table of findings by cell and rule.
+
+    sentry qa --gds LIB.gds --lef LIB.lef [--cell NAME ...] [--report DIR] [--report-only]
+
+It exits with 1 on any finding (0 with --report-only) and with 2 when the deck cannot run. The findings on the kit's own cells are in doc/kit_template_findings.md, and the rule cases in tests/cases/.
 
 ## Tools
 
@@ -28,7 +37,8 @@ The flow needs the SG13G2 PDK under $PDK_ROOT, KLayout with its Python module (t
 |---|---|
 | template/ | row template |
 | cells/CELL/ | layout script, schematic, Verilog model |
-| libsentry/ | drawing library, template loader, LEF writer |
+| libsentry/ | drawing library, template loader, LEF writer, template deck driver |
+| decks/ | KLayout decks |
 | lef/ | committed LEF, and the DoubleHeightSite declaration |
 | benches/ | ngspice benches |
 | signoff/ | sign-off configuration, locked limits, pending list |
