@@ -1,0 +1,62 @@
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    """What a cell does, for the characteriser and the Verilog writer."""
+
+    name: str
+    ports: tuple            # in the order of the schematic's .subckt line, supplies left out
+    inputs: tuple
+    outputs: tuple
+    kind: str               # combinational, celement or latch
+    function: dict = field(default_factory=dict)   # output pin: Liberty function
+    verilog: str = ""       # body of the model, between the declarations and the specify block
+    statetable: tuple = ()  # rows "A B : IQ : IQ+" over the inputs in port order
+    latch: dict = field(default_factory=dict)      # enable, data_in
+    kit: bool = False       # a kit cell, characterised for comparison only
+
+
+CELLS = {
+    "sentry_schmitt_1": CellSpec(
+        name="sentry_schmitt_1",
+        ports=("Y", "A"),
+        inputs=("A",),
+        outputs=("Y",),
+        kind="combinational",
+        function={"Y": "!A"},
+        verilog="  assign Y = ~A;\n",
+    ),
+    "sentry_celem2_1": CellSpec(
+        name="sentry_celem2_1",
+        ports=("Q", "A", "B"),
+        inputs=("A", "B"),
+        outputs=("Q",),
+        kind="celement",
+        function={"Q": "IQ"},
+        verilog=(
+            "  reg IQ;\n"
+            "\n"
+            "  // Q follows the inputs when they agree and holds otherwise\n"
+            "  always @(A or B)\n"
+            "    if (A == B)\n"
+            "      IQ = A;\n"
+            "\n"
+            "  assign Q = IQ;\n"
+        ),
+        statetable=("L L : - : L", "H H : - : H", "L H : - : N", "H L : - : N"),
+    ),
+    "sg13g2_inv_1": CellSpec(
+        name="sg13g2_inv_1",
+        ports=("Y", "A"),
+        inputs=("A",),
+        outputs=("Y",),
+        kind="combinational",
+        function={"Y": "!A"},
+        kit=True,
+    ),
+}
+
+
+def library_cells():
+    return [spec for spec in CELLS.values() if not spec.kit]

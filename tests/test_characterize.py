@@ -1,0 +1,240 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from libsentry import ROOT
+from libsentry.cells import CELLS
+from libsentry.characterize import run, spice, stimulus
+from libsentry.characterize.model import Corner
+from libsentry.characterize.spice import LOADS, SLEWS, CharError
+
+TT = Corner("tt", "tt", 1.2, 25)
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    """Netlists from signoff extract, for the library cells and sg13g2_inv_1."""
+    names = ["sentry_celem2_1", "sg13g2_inv_1"]
+    missing = [name for name in names if not (ROOT / "build" / "extracted" / f"{name}.spice").exists()]
+    if missing:
+        subprocess.run(["signoff", "extract", "signoff/libsentry.toml", *missing], cwd=ROOT, check=True,
+                       capture_output=True)
+    return {name: ROOT / "build" / "extracted" / f"{name}.spice" for name in names}
+
+
+def arc_rows(delay=50e-12, transition=40e-12, charge=-5e-15, input_charge=-3e-15):
+    rows = []
+    for load in LOADS:
+        rows.append([load, 3.0, delay, 2.05e-9, 2.05e-9 + transition, charge, -1e-10, input_charge])
+    return rows
+
+
+def job(plan, slew=SLEWS[1]):
+    return run.Job("sentry_celem2_1", TT, Path("unused"), "arc", plan, slew)
+
+
+# corners
+
+def test_corners_from_the_locked_limits():
+    found = run.corners()
+    assert [(c.name, c.process, c.vdd, c.temp) for c in found] == [("tt", "tt", 1.2, 25), ("ss", "ss", 1.08, 125)]
+    assert [c.name for c in run.corners(names=["ss"])] == ["ss"]
+
+
+def test_unknown_corner(tmp_path):
+    with pytest.raises(CharError, match="ff"):
+        run.corners(names=["ff"])
+
+
+def test_garbled_limits(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[corner]\nname = ")
+    with pytest.raises(CharError, match="cannot read"):
+        run.corners(path)
+
+
+# parsing what ngspice printed
+
+def test_points_parsed():
+    rows = spice.parse_points("x\npoint 1 2 3\npoint 4 5 6\n", "point", 3, 2)
+    assert rows == [[1, 2, 3], [4, 5, 6]]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("point 1 2 $&delay\npoint 4 5 6\n", "no number"),
+    ("point 1 2 3\n", "1 'point' lines, 2 expected"),
+    ("point 1 2\npoint 4 5 6\n", "2 values, 3 expected"),
+    ("point 1 2 nan\npoint 4 5 6\n", "not finite"),
+    ("", "0 'point' lines"),
+])
+def test_garbled_points(text, message):
+    with pytest.raises(CharError, match=re.escape(message)):
+        spice.parse_points(text, "point", 3, 2)
+
+
+def test_error_in_log():
+    with pytest.raises(CharError, match="Timestep too small"):
+        spice.check_log("all fine\ndoAnalyses: TRAN:  Timestep too small\n", "deck.sp")
+    with pytest.raises(CharError, match="Error: no such vector"):
+        spice.check_log("Error: no such vector delay\n", "deck.sp")
+    spice.check_log("Note: No compatibility mode selected!\n", "deck.sp")
+
+
+@pytest.mark.parametrize("body, message", [
+    ("r1 a\nr2 a 0 1k\n", "not a valid resistor"),
+    ("x1 a b nosuch\nr1 a 0 1k\n", "unknown subckt"),
+])
+def test_ngspice_failure_is_reported(tmp_path, body, message):
+    folder = spice.prepare(tmp_path / "run")
+    with pytest.raises(CharError, match=message):
+        spice.run("* broken\n" + body + ".control\nop\n.endc\n.end\n", folder, "broken")
+
+
+# netlists
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(CharError, match="cannot read netlist"):
+        spice.subckt_ports(tmp_path / "absent.spice", "sentry_celem2_1")
+
+
+def test_netlist_without_the_cell(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt other A Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    with pytest.raises(CharError, match="no .subckt sentry_celem2_1"):
+        spice.subckt_ports(path, "sentry_celem2_1")
+
+
+def test_netlist_without_transistors(tmp_path):
+    path = tmp_path / "empty.spice"
+    path.write_text(".subckt sentry_celem2_1 Q A B VDD VSS\nC0 Q VSS 1f\n.ends\n")
+    with pytest.raises(CharError, match="no transistor"):
+        spice.subckt_ports(path, "sentry_celem2_1")
+
+
+# figures of one run
+
+def test_arc_figures():
+    plan = stimulus.arc_plans(CELLS["sentry_celem2_1"])[0]
+    delays, transitions, energies, inputs = run.arc_figures(job(plan), arc_rows())
+    assert delays[0] == pytest.approx(0.05)
+    assert transitions[0] == pytest.approx(0.04)
+    # rising output: the load's C V^2 leaves the supply energy
+    window = (3.0 - stimulus.EDGE_TIME) * 1e-9
+    expected = (5e-15 - 1e-10 * window) * 1.2 - LOADS[0] * 1e-12 * 1.44
+    assert energies[0] == pytest.approx(expected * 1e12)
+    assert inputs[0] == pytest.approx(3e-15 / 1.2 * 1e12)
+
+
+def test_falling_output_keeps_the_load_energy():
+    plan = stimulus.arc_plans(CELLS["sentry_celem2_1"])[1]
+    assert plan.output_edge == "fall"
+    energies = run.arc_figures(job(plan), arc_rows())[2]
+    window = (3.0 - stimulus.EDGE_TIME) * 1e-9
+    assert energies[-1] == pytest.approx((5e-15 - 1e-10 * window) * 1.2 * 1e12)
+
+
+@pytest.mark.parametrize("field, value", [("delay", 0.0), ("delay", -1e-12), ("transition", -1e-12)])
+def test_delay_not_above_zero(field, value):
+    plan = stimulus.arc_plans(CELLS["sentry_celem2_1"])[0]
+    with pytest.raises(CharError, match="not above zero"):
+        run.arc_figures(job(plan), arc_rows(**{field: value}))
+
+
+def test_row_for_another_load():
+    plan = stimulus.arc_plans(CELLS["sentry_celem2_1"])[0]
+    rows = arc_rows()
+    rows[2][0] = 0.04
+    with pytest.raises(CharError, match="load 0.04"):
+        run.arc_figures(job(plan), rows)
+
+
+def test_state_reached_and_leakage():
+    spec = CELLS["sentry_celem2_1"]
+    plan = [p for p in stimulus.state_plans(spec) if p.when == "!A&B&Q"][0]
+    state = run.Job(spec.name, TT, Path("unused"), "state", plan)
+    assert run.state_figures(state, [[-50e-12, 1.19]], spec) == pytest.approx(60.0)
+    with pytest.raises(CharError, match="needs it high"):
+        run.state_figures(state, [[-50e-12, 1.0]], spec)
+    with pytest.raises(CharError, match="does not flow out of VDD"):
+        run.state_figures(state, [[5e-12, 1.19]], spec)
+
+
+def test_greatest_in_either_order():
+    assert run.greatest([0.0031, 0.0029]) == 0.0031
+    assert run.greatest([0.0029, 0.0031]) == 0.0031
+    with pytest.raises(CharError):
+        run.greatest([])
+
+
+# plans
+
+def test_celement_plans():
+    plans = stimulus.arc_plans(CELLS["sentry_celem2_1"])
+    assert [(p.related, p.edge, p.output_edge, p.when) for p in plans] == [
+        ("A", "rise", "rise", "B"), ("A", "fall", "fall", "!B"), ("B", "rise", "rise", "A"), ("B", "fall", "fall", "!A")]
+    rise = plans[0].events(0.174)
+    assert rise["B"] == [(0.0, 0.0, 0), (stimulus.SIDE_TIME, stimulus.SIDE_RAMP, 1)]
+    assert rise["A"][-1][0] == stimulus.EDGE_TIME
+
+
+def test_celement_states():
+    whens = sorted(p.when for p in stimulus.state_plans(CELLS["sentry_celem2_1"]))
+    assert whens == sorted(["!A&!B&!Q", "A&B&Q", "!A&B&!Q", "!A&B&Q", "A&!B&!Q", "A&!B&Q"])
+
+
+# cross-checks against the kit and by hand
+
+def test_inv_1_against_the_kit_liberty(extracted, tmp_path):
+    """cell_rise of sg13g2_inv_1 at slew 0.3294 ns and load 0.0648 pF, against the kit's typical table."""
+    spec = CELLS["sg13g2_inv_1"]
+    plan = [p for p in stimulus.arc_plans(spec) if p.output_edge == "rise"][0]
+    folder = spice.prepare(tmp_path / "run")
+    output, _ = spice.run(stimulus.arc_deck(spec, plan, SLEWS[3], TT, extracted["sg13g2_inv_1"]), folder, "arc")
+    rows = spice.parse_points(output, "point", 8, len(LOADS))
+    delays, _, _, inputs = run.arc_figures(run.Job(spec.name, TT, extracted["sg13g2_inv_1"], "arc", plan, SLEWS[3]), rows)
+
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+    text = kit.read_text()
+    cell = text[text.index("cell (sg13g2_inv_1)"):]
+    block = cell[cell.index("cell_rise"):]
+    values = block[block.index("values"):]
+    rows_text = re.findall(r'"([^"]+)"', values[:values.index(");")])
+    kit_value = float(rows_text[3].split(",")[3])
+    assert kit_value == pytest.approx(0.363301)
+    assert delays[3] == pytest.approx(kit_value, rel=0.15)
+
+
+def test_inv_1_input_capacitance_by_hand(extracted, tmp_path):
+    """Gate area times the oxide capacitance of the kit's models (toxo 2.2404 nm NMOS, 1.9704 nm PMOS)."""
+    eps = 3.9 * 8.854e-12
+    hand = (eps / 2.2404e-9 * 0.74e-6 * 0.13e-6 + eps / 1.9704e-9 * 1.12e-6 * 0.13e-6) * 1e12
+    assert hand == pytest.approx(0.00403, rel=0.01)
+
+    spec = CELLS["sg13g2_inv_1"]
+    plan = stimulus.arc_plans(spec)[0]
+    folder = spice.prepare(tmp_path / "run")
+    output, _ = spice.run(stimulus.arc_deck(spec, plan, SLEWS[1], TT, extracted["sg13g2_inv_1"]), folder, "arc")
+    rows = spice.parse_points(output, "point", 8, len(LOADS))
+    inputs = run.arc_figures(run.Job(spec.name, TT, extracted["sg13g2_inv_1"], "arc", plan, SLEWS[1]), rows)[3]
+    assert 0.6 * hand < inputs[0] < 1.3 * hand
+
+
+def test_celem2_leakage_against_an_operating_point(extracted, tmp_path):
+    """The hold with both inputs low, from the characteriser's transient and from a plain .op."""
+    spec = CELLS["sentry_celem2_1"]
+    netlist = extracted["sentry_celem2_1"]
+    plan = [p for p in stimulus.state_plans(spec) if p.when == "!A&!B&!Q"][0]
+    folder = spice.prepare(tmp_path / "run")
+    output, _ = spice.run(stimulus.state_deck(spec, plan, TT, netlist), folder, "state")
+    state = run.Job(spec.name, TT, netlist, "state", plan)
+    transient = run.state_figures(state, spice.parse_points(output, "state", 2, 1), spec)
+
+    deck = ("* celem2 leakage by op\n" + spice.header(TT, netlist) + spice.instance(netlist, spec.name)
+            + "vvdd vdd 0 1.2\nvvss vss 0 0\nva a 0 0\nvb b 0 0\n"
+            + ".control\nop\necho op $&i(vvdd)\nquit\n.endc\n.end\n")
+    output, _ = spice.run(deck, folder, "op")
+    current = spice.parse_points(output, "op", 1, 1)[0][0]
+    assert transient == pytest.approx(-current * 1.2 * 1e12, rel=0.05)

@@ -1,0 +1,225 @@
+import math
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from libsentry.characterize import liberty
+from libsentry.characterize.model import Arc, CellResult, Corner, Leakage, Library, Pin, Power, Table
+
+SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+CONSTRAINT_SLEWS = [0.0186, 0.3294, 2.5074]
+TT = Corner(name="tt", process="tt", vdd=1.2, temp=25)
+
+
+def grid(base, slew_step=0.1, load_step=2.0, index_1=SLEWS, index_2=LOADS):
+    return Table(index_1=list(index_1), index_2=list(index_2),
+                 values=[[base + slew_step * slew + load_step * load for load in index_2] for slew in index_1])
+
+
+def delay_arc(related, pin, base, timing_type="combinational", sense="negative_unate", when=""):
+    return Arc(related=related, pin=pin, timing_type=timing_type, sense=sense, when=when,
+               cell_rise=grid(base), rise_transition=grid(base / 2),
+               cell_fall=grid(base * 0.8), fall_transition=grid(base / 3))
+
+
+# a C-element output moves only when the other input already agrees
+def rise_arc(related, pin, base, when):
+    return Arc(related=related, pin=pin, timing_type="combinational", sense="positive_unate", when=when,
+               cell_rise=grid(base), rise_transition=grid(base / 2))
+
+
+def fall_arc(related, pin, base, when):
+    return Arc(related=related, pin=pin, timing_type="combinational", sense="positive_unate", when=when,
+               cell_fall=grid(base), fall_transition=grid(base / 3))
+
+
+def constraint_arc(related, pin, timing_type, base):
+    def table(offset):
+        return grid(base + offset, slew_step=0.05, load_step=-0.02,
+                    index_1=CONSTRAINT_SLEWS, index_2=CONSTRAINT_SLEWS)
+    return Arc(related=related, pin=pin, timing_type=timing_type,
+               rise_constraint=table(0.0), fall_constraint=table(0.01))
+
+
+def power(related, pin, base, when=""):
+    return Power(related=related, pin=pin, when=when,
+                 rise_power=grid(base, slew_step=0.001, load_step=-0.01),
+                 fall_power=grid(base * 1.1, slew_step=0.001, load_step=-0.01))
+
+
+def input_pin(name, capacitance):
+    return Pin(name=name, direction="input", capacitance=capacitance,
+               rise_capacitance=capacitance * 1.02, fall_capacitance=capacitance * 0.98)
+
+
+def sample_cells():
+    inverter = CellResult(
+        name="sentry_schmitt_1", area=5.4432,
+        pins=[input_pin("A", 0.00231), Pin(name="Y", direction="output", function="!A", max_capacitance=0.3)],
+        arcs=[delay_arc("A", "Y", 0.05)],
+        power=[power("A", "Y", 0.004)],
+        leakage=[Leakage(when="!A", value=180.5), Leakage(when="A", value=120.25)],
+    )
+    celement = CellResult(
+        name="sentry_celem2_1", area=9.072,
+        pins=[Pin(name="Q", direction="output", function="IQ", max_capacitance=0.3),
+              input_pin("A", 0.0021), input_pin("B", 0.0022)],
+        arcs=[rise_arc("A", "Q", 0.09, when="B"), fall_arc("A", "Q", 0.095, when="!B"),
+              rise_arc("B", "Q", 0.1, when="A"), fall_arc("B", "Q", 0.105, when="!A")],
+        power=[power("A", "Q", 0.006), power("B", "Q", 0.0065)],
+        leakage=[Leakage(when="!A&!B", value=210.0), Leakage(when="A&B", value=190.0),
+                 Leakage(when="!A&B", value=230.0)],
+        statetable={"inputs": "A B", "internal": "IQ",
+                    "rows": ["L L : - : L", "H H : - : H", "L H : - : N", "H L : - : N"]},
+    )
+    latch = CellResult(
+        name="sg13g2_dlhq_1", area=30.8448,
+        pins=[Pin(name="Q", direction="output", function="IQ", max_capacitance=0.3),
+              input_pin("D", 0.00228), input_pin("GATE", 0.00228)],
+        arcs=[delay_arc("D", "Q", 0.17, sense="positive_unate"),
+              delay_arc("GATE", "Q", 0.15, timing_type="rising_edge", sense="non_unate"),
+              constraint_arc("GATE", "D", "setup_falling", 0.12),
+              constraint_arc("GATE", "D", "hold_falling", -0.09)],
+        power=[power("D", "Q", 0.0144), power("GATE", "Q", 0.0123)],
+        leakage=[Leakage(when="!D&!GATE&!Q", value=353.771), Leakage(when="D&GATE&Q", value=368.67)],
+        latch={"enable": "GATE", "data_in": "D"},
+    )
+    return [inverter, celement, latch]
+
+
+def sample_library(corner=TT):
+    return Library(name=liberty.library_name(corner), corner=corner, cells=sample_cells())
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not on PATH"
+    return path
+
+
+def test_library_names():
+    assert liberty.library_name(TT) == "sentry_tt_1p20V_25C"
+    assert liberty.library_name(Corner(name="ss", process="ss", vdd=1.08, temp=125)) == "sentry_ss_1p08V_125C"
+    assert liberty.library_name(Corner(name="ff", process="ff", vdd=1.32, temp=-40)) == "sentry_ff_1p32V_m40C"
+
+
+def test_header_and_templates():
+    text = liberty.liberty_text(sample_library())
+    lines = text.splitlines()
+    assert lines[0] == liberty.FIRST_LINE
+    assert "library (sentry_tt_1p20V_25C) {" in lines
+    assert "  operating_conditions (sentry_tt_1p20V_25C) {" in lines
+    assert "  default_operating_conditions : sentry_tt_1p20V_25C;" in lines
+    for line in ("delay_model : table_lookup;", "capacitive_load_unit (1,pf);", 'current_unit : "1uA";',
+                 'leakage_power_unit : "1pW";', 'time_unit : "1ns";', "nom_temperature : 25;",
+                 "nom_voltage : 1.2;", "default_max_transition : 2.5074;", "default_max_capacitance : 0.3;",
+                 "slew_lower_threshold_pct_rise : 20;", "slew_upper_threshold_pct_fall : 80;",
+                 "input_threshold_pct_rise : 50;", "output_threshold_pct_fall : 50;"):
+        assert "  " + line in lines, line
+    templates = re.findall(r"^  (lu_table_template|power_lut_template) \((\w+)\)", text, re.M)
+    assert templates == [("lu_table_template", "delay_template_7x7"),
+                         ("lu_table_template", "constraint_template_3x3"),
+                         ("power_lut_template", "power_template_7x7")]
+    assert "/" not in "\n".join(lines[1:])
+
+
+def test_cells():
+    text = liberty.liberty_text(sample_library())
+    celement = text[text.index("cell (sentry_celem2_1)"):text.index("cell (sg13g2_dlhq_1)")]
+    latch = text[text.index("cell (sg13g2_dlhq_1)"):]
+
+    # leakage mean over the states
+    assert "    cell_leakage_power : 210;" in celement
+    assert celement.count("leakage_power () {") == 3
+
+    # pins in the order of the cell spec
+    assert re.findall(r"pin \((\w+)\)", celement) == ["Q", "A", "B"]
+    assert '    statetable ("A B", "IQ") {' in celement
+    assert '      function : "IQ";\n      internal_node : "IQ";' in celement
+    assert celement.count("timing () {") == 4
+    assert re.findall(r'when : "(.*)";\n +cell_(\w+)', celement) == [("B", "rise"), ("!B", "fall"), ("A", "rise"), ("!A", "fall")]
+
+    assert re.findall(r"timing_type : (\w+);", latch) == ["combinational", "rising_edge", "setup_falling", "hold_falling"]
+    assert '    latch (IQ,IQN) {\n      data_in : "D";\n      enable : "GATE";\n    }' in latch
+    assert "rise_constraint (constraint_template_3x3)" in latch
+
+
+def test_values_row_by_row():
+    text = liberty.liberty_text(sample_library())
+    block = text[text.index("cell_rise (delay_template_7x7)"):]
+    table = grid(0.05)
+    values = re.search(r"values \( \\\n(.*?)\n +\);", block, re.S).group(1)
+    written = [[float(number) for number in line.strip().strip(', \\"').split(", ")] for line in values.splitlines()]
+    assert len(written) == len(SLEWS)
+    for row, expected in zip(written, table.values):
+        assert row == pytest.approx(expected, rel=1e-5)
+    assert "0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074" in block
+
+
+def test_file_stem_names_library(tmp_path):
+    path = liberty.write_liberty(sample_library(), tmp_path / "sentry_ss_1p08V_125C.lib")
+    assert "library (sentry_ss_1p08V_125C) {" in path.read_text()
+
+
+def test_same_size_templates_are_named_apart():
+    library = sample_library()
+    other = [value * 1.5 for value in SLEWS]
+    library.cells[0].arcs[0].cell_rise = grid(0.05, index_1=other)
+    text = liberty.liberty_text(library)
+    names = re.findall(r"^  lu_table_template \((\w+)\)", text, re.M)
+    assert names[:2] == ["delay_template_7x7_1", "delay_template_7x7_2"]
+
+
+def test_negative_energy_is_allowed():
+    library = sample_library()
+    library.cells[0].power[0].rise_power = grid(-0.001, slew_step=0.0, load_step=0.0)
+    assert "-0.001" in liberty.liberty_text(library)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda arc: arc.cell_rise.values.pop(), "values must be 7 rows of 7"),
+    (lambda arc: arc.cell_fall.values[2].pop(), "values must be 7 rows of 7"),
+    (lambda arc: arc.rise_transition.values[1].__setitem__(3, math.nan), "not a finite number"),
+    (lambda arc: arc.cell_rise.values[0].__setitem__(0, math.inf), "not a finite number"),
+    (lambda arc: arc.cell_fall.values[6].__setitem__(6, -0.002), "cannot be negative"),
+    (lambda arc: arc.fall_transition.values[0].__setitem__(1, -1e-6), "cannot be negative"),
+    (lambda arc: arc.cell_rise.index_2.pop(), "values must be 7 rows of 6"),
+])
+def test_bad_tables_raise(damage, message):
+    library = sample_library()
+    damage(library.cells[0].arcs[0])
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.liberty_text(library)
+
+
+def test_empty_library_raises():
+    with pytest.raises(liberty.LibertyError, match="has no cells"):
+        liberty.liberty_text(Library(name="sentry_tt_1p20V_25C", corner=TT))
+
+
+def test_opensta_reads_without_warning(tmp_path):
+    sta = tool("sta")
+    path = liberty.write_liberty(sample_library(), tmp_path / "sentry_tt_1p20V_25C.lib")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n"
+                      'foreach cell [get_lib_cells */*] { puts "cell [get_name $cell]" }\n'
+                      "exit\n")
+    run = subprocess.run([sta, "-no_init", "-no_splash", str(script)], capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL, timeout=120)
+    output = (run.stdout + run.stderr).splitlines()
+    assert run.returncode == 0, output
+    assert sorted(output) == ["cell sentry_celem2_1", "cell sentry_schmitt_1", "cell sg13g2_dlhq_1"]
+
+
+def test_yosys_reads_without_warning(tmp_path):
+    yosys = tool("yosys")
+    path = liberty.write_liberty(sample_library(), tmp_path / "sentry_tt_1p20V_25C.lib")
+    run = subprocess.run([yosys, "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL, timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "Imported 3 cell types from liberty file." in output
+    assert not re.search(r"warning|error", output, re.I), output
