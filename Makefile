@@ -6,11 +6,14 @@ CONFIG := signoff/libsentry.toml
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+LIBERTY := build/lib/sentry_tt_1p20V_25C.lib build/lib/sentry_ss_1p08V_125C.lib
+WORKERS ?= $(shell nproc)
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gds lef extract pytest signoff test qa qa-library qa-kit clean
+.PHONY: all gds lef extract lib verilog kit-char pytest signoff test qa qa-library qa-kit clean
 .SECONDEXPANSION:
 
 all: gds lef
@@ -26,7 +29,19 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.v libsentry/views/lef.py
 	$(PYTHON) -m libsentry.views.lef --gds $< --cell $* --verilog cells/$*/$*.v --out $@
 
 extract: $(GDS)
-	signoff extract $(CONFIG) $(CELLS)
+	signoff extract $(CONFIG) $(CELLS) sg13g2_inv_1
+
+# Liberty from the extracted netlists; Verilog delays come from the committed typical Liberty
+lib: extract
+	$(PYTHON) -m libsentry.characterize --workers $(WORKERS) --out build
+
+verilog: $(VERILOG)
+
+build/verilog/%.v: lib/sentry_tt_1p20V_25C.lib libsentry/cells.py libsentry/views/verilog.py
+	$(PYTHON) -m libsentry.views.verilog --liberty lib/sentry_tt_1p20V_25C.lib --cell $* --out $@
+
+kit-char: extract
+	$(PYTHON) -m libsentry.characterize --kit --workers $(WORKERS) --out build
 
 qa: qa-library qa-kit
 
@@ -44,7 +59,7 @@ pytest:
 signoff:
 	signoff run $(CONFIG)
 
-test: all extract qa pytest
+test: all lib verilog qa pytest
 	signoff run $(CONFIG)
 
 clean:

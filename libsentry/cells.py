@@ -14,6 +14,7 @@ class CellSpec:
     verilog: str = ""       # body of the model, between the declarations and the specify block
     statetable: tuple = ()  # rows "A B : IQ : IQ+" over the inputs in port order
     latch: dict = field(default_factory=dict)      # enable, data_in
+    storage: dict = field(default_factory=dict)    # inner node of the netlist: output it follows, "!Q" for inverse
     kit: bool = False       # a kit cell, characterised for comparison only
 
 
@@ -45,6 +46,7 @@ CELLS = {
             "  assign Q = IQ;\n"
         ),
         statetable=("L L : - : L", "H H : - : H", "L H : - : N", "H L : - : N"),
+        storage={"x": "!Q"},
     ),
     "sg13g2_inv_1": CellSpec(
         name="sg13g2_inv_1",

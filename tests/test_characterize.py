@@ -222,19 +222,20 @@ def test_inv_1_input_capacitance_by_hand(extracted, tmp_path):
     assert 0.6 * hand < inputs[0] < 1.3 * hand
 
 
-def test_celem2_leakage_against_an_operating_point(extracted, tmp_path):
-    """The hold with both inputs low, from the characteriser's transient and from a plain .op."""
+def test_celem2_leakage_against_a_long_hold(extracted, tmp_path):
+    """The hold with both inputs low, from the characteriser's operating point and from a 20 ns transient."""
     spec = CELLS["sentry_celem2_1"]
     netlist = extracted["sentry_celem2_1"]
     plan = [p for p in stimulus.state_plans(spec) if p.when == "!A&!B&!Q"][0]
     folder = spice.prepare(tmp_path / "run")
     output, _ = spice.run(stimulus.state_deck(spec, plan, TT, netlist), folder, "state")
     state = run.Job(spec.name, TT, netlist, "state", plan)
-    transient = run.state_figures(state, spice.parse_points(output, "state", 2, 1), spec)
+    characterised = run.state_figures(state, spice.parse_points(output, "state", 2, 1), spec)
 
-    deck = ("* celem2 leakage by op\n" + spice.header(TT, netlist) + spice.instance(netlist, spec.name)
+    deck = ("* celem2 leakage by transient\n" + spice.header(TT, netlist) + spice.instance(netlist, spec.name)
             + "vvdd vdd 0 1.2\nvvss vss 0 0\nva a 0 0\nvb b 0 0\n"
-            + ".control\nop\necho op $&i(vvdd)\nquit\n.endc\n.end\n")
-    output, _ = spice.run(deck, folder, "op")
-    current = spice.parse_points(output, "op", 1, 1)[0][0]
-    assert transient == pytest.approx(-current * 1.2 * 1e12, rel=0.05)
+            + ".control\ntran 0.01n 20n\nmeas tran leak avg i(vvdd) from=15n to=20n\necho hold $&leak\n"
+            + "quit\n.endc\n.end\n")
+    output, _ = spice.run(deck, folder, "hold")
+    current = spice.parse_points(output, "hold", 1, 1)[0][0]
+    assert characterised == pytest.approx(-current * 1.2 * 1e12, rel=0.05)

@@ -1,9 +1,23 @@
+// written by libsentry.views.verilog from lib/sentry_tt_1p20V_25C.lib
+`timescale 1ns/1ps
+
 module sentry_celem2_1 (Q, A, B);
-  output reg Q;
+  output Q;
   input A, B;
+
+  reg IQ;
 
   // Q follows the inputs when they agree and holds otherwise
   always @(A or B)
     if (A == B)
-      Q = A;
+      IQ = A;
+
+  assign Q = IQ;
+
+  specify
+    if (B) (A => Q) = (0.3440, 0);
+    if (!B) (A => Q) = (0, 0.3901);
+    if (A) (B => Q) = (0.3541, 0);
+    if (!A) (B => Q) = (0, 0.4155);
+  endspecify
 endmodule

@@ -5,8 +5,6 @@ from libsentry.characterize.spice import LOADS, MAX_STEP, SLEW_HIGH, SLEW_LOW, h
 SIDE_TIME = 0.5     # ns, side inputs settle the stored state here
 EDGE_TIME = 2.0     # ns, the measured edge starts here
 SIDE_RAMP = 0.02    # ns, full swing of a side input
-HOLD = 20.0         # ns of hold before a leakage reading
-HOLD_WINDOW = 5.0   # ns over which leakage is averaged
 
 
 @dataclass(frozen=True)
@@ -37,11 +35,10 @@ class ArcPlan:
 
 @dataclass(frozen=True)
 class StatePlan:
-    """Inputs held at a vector after a sequence that leaves the stored state wanted."""
+    """An input vector and, in when, the output levels held with it."""
 
     when: str
-    start: dict
-    side: dict
+    vector: dict
 
 
 def combinational_inverter(spec):
@@ -79,7 +76,7 @@ def state_plans(spec):
     """Every input vector, and for a C-element each stored level that it can hold."""
     if spec.kind == "combinational":
         (pin,), (output,) = spec.inputs, spec.outputs
-        return [StatePlan(f"{pin}&!{output}", {pin: 1}, {}), StatePlan(f"!{pin}&{output}", {pin: 0}, {})]
+        return [StatePlan(f"{pin}&!{output}", {pin: 1}), StatePlan(f"!{pin}&{output}", {pin: 0})]
     if spec.kind == "celement":
         output = spec.outputs[0]
         plans = []
@@ -89,12 +86,9 @@ def state_plans(spec):
             levels = set(vector.values())
             stored = sorted(levels) if len(levels) > 1 else [vector[spec.inputs[0]]]
             for value in stored:
-                # reach the vector from all inputs at the stored level, moving the others
-                start = {pin: value for pin in spec.inputs}
-                side = {pin: level for pin, level in vector.items() if level != value}
                 terms = [pin if vector[pin] else f"!{pin}" for pin in spec.inputs]
                 terms.append(output if value else f"!{output}")
-                plans.append(StatePlan("&".join(terms), start, side))
+                plans.append(StatePlan("&".join(terms), vector))
         return plans
     raise ValueError(f"{spec.name}: no state plan for a {spec.kind} cell")
 
@@ -154,26 +148,29 @@ def arc_deck(spec, plan, slew, corner, netlist):
 
 
 def state_deck(spec, plan, corner, netlist):
+    """Operating point of a hold state; nodesets pick the stored level of a bistable cell."""
     vdd = corner.vdd
-    events = {}
-    for pin, level in plan.start.items():
-        events[pin] = [(0.0, 0.0, level)]
-        if pin in plan.side:
-            events[pin].append((SIDE_TIME, SIDE_RAMP, plan.side[pin]))
-    stop = SIDE_TIME + HOLD
-    levels = "".join(f"  meas tran level_{pin.lower()} find v({pin.lower()}) at={stop:.6g}n\n" for pin in spec.outputs)
+    wanted = {term.lstrip("!"): 0 if term.startswith("!") else 1 for term in plan.when.split("&")}
+    nodeset = [f"v({pin.lower()})={wanted[pin] * vdd:.6g}" for pin in spec.outputs]
+    for node, follows in spec.storage.items():
+        level = wanted[follows.lstrip("!")]
+        level = 1 - level if follows.startswith("!") else level
+        nodeset.append(f"v(xdut.{node})={level * vdd:.6g}")
+    sources = "".join(f"v{pin.lower()} {pin.lower()} 0 {level * vdd:.6g}\n" for pin, level in plan.vector.items())
+    levels = "".join(f"let level_{pin.lower()} = v({pin.lower()})\n" for pin in spec.outputs)
     echoed = " ".join(f"$&level_{pin.lower()}" for pin in spec.outputs)
     return (
         f"* {spec.name} leakage with {plan.when}\n"
         + header(corner, netlist)
         + instance(netlist, spec.name)
         + _supplies()
-        + _sources(spec, events, vdd)
+        + sources
+        + f".nodeset {' '.join(nodeset)}\n"
         + ".control\n"
-        + f"  tran 0.01n {stop:.6g}n 0 0.05n\n"
-        + f"  meas tran leak avg i(vvdd) from={stop - HOLD_WINDOW:.6g}n to={stop:.6g}n\n"
+        + "op\n"
+        + "let leak = i(vvdd)\n"
         + levels
-        + f"  echo state $&leak {echoed}\n"
+        + f"echo state $&leak {echoed}\n"
         + "quit\n"
         + ".endc\n"
         + ".end\n"
