@@ -13,7 +13,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gds lef extract lib verilog kit-char pytest signoff test qa qa-library qa-kit clean
+.PHONY: all gds lef extract lib verilog kit-char datasheet pytest signoff test qa qa-library qa-kit clean
 .SECONDEXPANSION:
 
 all: gds lef
@@ -42,6 +42,10 @@ build/verilog/%.v: lib/sentry_tt_1p20V_25C.lib libsentry/cells.py libsentry/view
 
 kit-char: extract
 	$(PYTHON) -m libsentry.characterize --kit --workers $(WORKERS) --out build
+
+# doc/datasheet.md is committed; it is written from a run of lib and kit-char
+datasheet: lib kit-char
+	$(PYTHON) -m libsentry.datasheet --char build/char --out doc/datasheet.md
 
 qa: qa-library qa-kit
 

@@ -16,6 +16,7 @@ class CellSpec:
     latch: dict = field(default_factory=dict)      # enable, data_in
     storage: dict = field(default_factory=dict)    # inner node of the netlist: output it follows, "!Q" for inverse
     kit: bool = False       # a kit cell, characterised for comparison only
+    nearest: str = ""       # the kit cell it is compared with in the datasheet
 
 
 CELLS = {
@@ -27,6 +28,7 @@ CELLS = {
         kind="combinational",
         function={"Y": "!A"},
         verilog="  assign Y = ~A;\n",
+        nearest="sg13g2_inv_1",
     ),
     "sentry_celem2_1": CellSpec(
         name="sentry_celem2_1",

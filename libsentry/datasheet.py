@@ -1,0 +1,112 @@
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+from libsentry import ROOT
+from libsentry.cells import library_cells
+from libsentry.characterize.model import load_cell
+from libsentry.characterize.spice import LOADS, SLEWS
+
+# the kit's middle grid point: input slew 0.3294 ns, load 0.0648 pF
+POINT = (3, 3)
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def _load(folder, corner, name):
+    path = Path(folder) / corner / f"{name}.json"
+    if not path.exists():
+        raise DatasheetError(f"no characterisation of {name} at {corner} in {path}")
+    return load_cell(path)
+
+
+def _at(table):
+    return table.values[POINT[0]][POINT[1]]
+
+
+def figures(cell):
+    """Datasheet figures of one characterised cell, keyed by row label."""
+    rows = {"area (um2)": f"{cell.area:.2f}"}
+    for arc in cell.arcs:
+        name = f"{arc.related} to {arc.pin}" + (f" when {arc.when}" if arc.when else "")
+        if arc.cell_rise:
+            rows[f"{name}, rise delay (ps)"] = f"{_at(arc.cell_rise) * 1000:.1f}"
+            rows[f"{name}, rise transition (ps)"] = f"{_at(arc.rise_transition) * 1000:.1f}"
+        if arc.cell_fall:
+            rows[f"{name}, fall delay (ps)"] = f"{_at(arc.cell_fall) * 1000:.1f}"
+            rows[f"{name}, fall transition (ps)"] = f"{_at(arc.fall_transition) * 1000:.1f}"
+    for pin in cell.pins:
+        if pin.direction == "input":
+            rows[f"{pin.name} capacitance (fF)"] = f"{pin.capacitance * 1000:.2f}"
+    for power in cell.power:
+        total = sum(_at(table) for table in (power.rise_power, power.fall_power) if table)
+        rows[f"{power.related} rise plus fall internal energy (fJ)"] = f"{total * 1000:.2f}"
+    if not cell.leakage:
+        raise DatasheetError(f"{cell.name} has no leakage state")
+    values = [leak.value for leak in cell.leakage]
+    rows["leakage, mean of states (pW)"] = f"{sum(values) / len(values):.1f}"
+    rows["leakage, highest state (pW)"] = f"{max(values):.1f}"
+    return rows
+
+
+def section(spec, folder, corner):
+    cell = _load(folder, corner, spec.name)
+    ours = figures(cell)
+    lines = [f"## {spec.name}", ""]
+    if spec.nearest:
+        kit = figures(_load(folder, corner, spec.nearest))
+        lines += [f"| figure | {spec.name} | {spec.nearest} |", "|---|---|---|"]
+        lines += [f"| {label} | {value} | {kit.get(label, '')} |" for label, value in ours.items()]
+    else:
+        lines += ["The kit has no cell of this function.", "", f"| figure | {spec.name} |", "|---|---|"]
+        lines += [f"| {label} | {value} |" for label, value in ours.items()]
+    return lines + [""]
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        raise DatasheetError("cannot read the commit of the working tree") from None
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def write(out, folder, corner="tt"):
+    lines = [
+        f"<!-- written by python -m libsentry.datasheet from {Path(folder).as_posix()}; do not edit -->",
+        "# Datasheet",
+        "",
+        f"Every figure below comes from the characterisation run `make lib kit-char` on the tree at commit {commit()}, "
+        f"at the {corner} corner of signoff/libsentry.limits.toml, on the netlists that `signoff extract` writes. "
+        f"Delays and transitions are read at the kit's middle grid point, input slew {SLEWS[POINT[0]]} ns and "
+        f"load {LOADS[POINT[1]]} pF. The nearest kit cell is characterised by the same code from its own extracted "
+        "layout, so the columns compare like with like.",
+        "",
+    ]
+    for spec in library_cells():
+        lines += section(spec, folder, corner)
+    Path(out).write_text("\n".join(lines).rstrip() + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m libsentry.datasheet")
+    parser.add_argument("--char", default="build/char", help="folder of the characterisation results")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default="doc/datasheet.md")
+    arguments = parser.parse_args(argv)
+    try:
+        write(arguments.out, arguments.char, arguments.corner)
+    except DatasheetError as error:
+        print(f"datasheet: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
