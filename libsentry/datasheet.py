@@ -1,5 +1,4 @@
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
@@ -66,23 +65,17 @@ def section(spec, folder, corner):
     return lines + [""]
 
 
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        raise DatasheetError("cannot read the commit of the working tree") from None
-    return head + (" with uncommitted changes" if dirty else "")
-
-
 def write(out, folder, corner="tt"):
+    names = [spec.name for spec in library_cells()] + [spec.nearest for spec in library_cells() if spec.nearest]
+    commits = {_load(folder, corner, name).commit for name in names}
+    if len(commits) != 1 or "" in commits:
+        raise DatasheetError(f"the characterisation results come from more than one tree: {sorted(commits)}")
+    commit = commits.pop()
     lines = [
         f"<!-- written by python -m libsentry.datasheet from {Path(folder).as_posix()}; do not edit -->",
         "# Datasheet",
         "",
-        f"Every figure below comes from the characterisation run `make lib kit-char` on the tree at commit {commit()}, "
+        f"Every figure below comes from the characterisation run `make lib kit-char` on the tree at commit {commit}, "
         f"at the {corner} corner of signoff/libsentry.limits.toml, on the netlists that `signoff extract` writes. "
         f"Delays and transitions are read at the kit's middle grid point, input slew {SLEWS[POINT[0]]} ns and "
         f"load {LOADS[POINT[1]]} pF. The nearest kit cell is characterised by the same code from its own extracted "

@@ -239,3 +239,31 @@ def test_celem2_leakage_against_a_long_hold(extracted, tmp_path):
     output, _ = spice.run(deck, folder, "hold")
     current = spice.parse_points(output, "hold", 1, 1)[0][0]
     assert characterised == pytest.approx(-current * 1.2 * 1e12, rel=0.05)
+
+
+def fake_results(spec, skip_slew=None):
+    results = []
+    for plan in stimulus.arc_plans(spec):
+        for slew in SLEWS:
+            if slew != skip_slew:
+                results.append((run.Job(spec.name, TT, Path("unused"), "arc", plan, slew), arc_rows(), 1.0))
+    for plan in stimulus.state_plans(spec):
+        level = 1.2 if plan.when.endswith(f"&{spec.outputs[0]}") or plan.when.startswith(spec.outputs[0]) else 0.0
+        results.append((run.Job(spec.name, TT, Path("unused"), "state", plan), [[-50e-12, level]], 1.0))
+    return results
+
+
+def test_assembled_cell():
+    spec = CELLS["sentry_celem2_1"]
+    cell = run.assemble(spec, TT, fake_results(spec))
+    assert [(a.related, a.when, bool(a.cell_rise), bool(a.cell_fall)) for a in cell.arcs] == [
+        ("A", "B", True, False), ("A", "!B", False, True), ("B", "A", True, False), ("B", "!A", False, True)]
+    assert len(cell.leakage) == 6
+    assert cell.runs == 4 * len(SLEWS) + 6
+    assert cell.statetable["internal"] == "IQ"
+
+
+def test_table_point_not_reached():
+    spec = CELLS["sentry_celem2_1"]
+    with pytest.raises(CharError, match="no run for input slew 1.263"):
+        run.assemble(spec, TT, fake_results(spec, skip_slew=1.263))

@@ -12,7 +12,7 @@ def main(argv=None):
     parser.add_argument("--cell", action="append", help="cell to characterise (default: every library cell)")
     parser.add_argument("--kit", action="store_true", help="the kit cells of libsentry.cells instead")
     parser.add_argument("--corner", action="append", help="corner of the locked limits (default: all)")
-    parser.add_argument("--workers", type=int, default=os.cpu_count(), help="ngspice runs at once")
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once")
     parser.add_argument("--out", default="build", help="build folder")
     arguments = parser.parse_args(argv)
 

@@ -63,6 +63,7 @@ class CellResult:
     latch: dict = field(default_factory=dict)        # enable, data_in, variables
     cpu_seconds: float = 0.0
     runs: int = 0
+    commit: str = ""        # of the tree that the run characterised
 
 
 @dataclass

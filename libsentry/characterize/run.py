@@ -1,5 +1,6 @@
 import os
 import re
+import subprocess
 import sys
 import threading
 import time
@@ -189,6 +190,18 @@ def assemble(spec, corner, results):
     return cell
 
 
+def tree_commit():
+    """Commit of the working tree, marked when it has uncommitted changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + (" with uncommitted changes" if dirty else "")
+
+
 def characterise(names, corner_list, out, workers, stream=sys.stderr):
     """Run every job of every cell and corner; returns {(cell, corner): CellResult}."""
     out = Path(out)
@@ -233,15 +246,17 @@ def characterise(names, corner_list, out, workers, stream=sys.stderr):
     print(file=stream)
 
     results = {}
+    commit = tree_commit()
     for corner in corner_list:
         for name in names:
             mine = [entry for entry in done if entry[0].cell == name and entry[0].corner == corner]
             cell = assemble(CELLS[name], corner, mine)
+            cell.commit = commit
             save_cell(cell, out / "char" / corner.name / f"{name}.json")
             results[(name, corner.name)] = cell
     cpu = sum(cell.cpu_seconds for cell in results.values())
     print(f"characterise: {len(jobs)} runs, {cpu:.0f} CPU-s, {time.time() - started:.0f} s wall "
-          f"on {workers} workers ({os.cpu_count()} cores)", file=stream)
+          f"on {workers} workers ({len(os.sched_getaffinity(0))} cores)", file=stream)
     for (name, corner_name), cell in sorted(results.items()):
         print(f"  {name:20s} {corner_name:3s} {cell.runs:4d} runs {cell.cpu_seconds:8.1f} CPU-s", file=stream)
     return results
