@@ -1,7 +1,7 @@
 <!-- written by python -m libsentry.datasheet from build/char; do not edit -->
 # Datasheet
 
-Every figure below comes from the characterisation run `make lib kit-char` on the tree at commit bfae22a, at the tt corner of signoff/libsentry.limits.toml, on the netlists that `signoff extract` writes. Delays and transitions are read at the kit's middle grid point, input slew 0.3294 ns and load 0.0648 pF. The nearest kit cell is characterised by the same code from its own extracted layout, so the columns compare like with like.
+Every figure below comes from the characterisation run `make lib kit-char` on the tree at commit 88a24f8, at the tt corner of signoff/libsentry.limits.toml, on the netlists that `signoff extract` writes. Delays and transitions are read at the kit's middle grid point, input slew 0.3294 ns and load 0.0648 pF. The nearest kit cell is characterised by the same code from its own extracted layout, so the columns compare like with like.
 
 ## sentry_schmitt_1
 
