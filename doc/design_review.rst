@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - On 2 cores the first characterisation plan took about 59 minutes and signoff with five fault entries about 70, past the 120-minute limit.
      - high
      - Batched loads, one thread a run, setup and hold by secant search, a counted run list and a 2-core column in the CI budget.
-     - The CI time of this library on 8 cores is in doc/ci_time.md. The characteriser and the 2-core time are pending (brief:characterise:library, brief:ci:two_cores).
+     - The characteriser counts its runs before the first simulation and prints the CPU time of each cell (libsentry/characterize/run.py). Its time on 8 cores and restricted to 2 cores is in doc/characterisation.md, and the CI time in doc/ci_time.md. Setup and hold are pending (brief:characterise:latch), and so is the CI time on 2 cores (brief:ci:two_cores).
    * - DR4
      - The ihp-sg13g2 platform ignores ADDITIONAL_LIBS, so Yosys does not know the library's cells and synthesis stops.
      - medium
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - Verilog built from fresh Liberty can differ from the committed file by one token although the Liberty agrees within its tolerance.
      - medium
      - Verilog is written after characterisation from the committed typical Liberty. Until then it holds the function alone.
-     - The models in cells/CELL/CELL.v hold the function alone. Delays are pending (brief:verilog:delays).
+     - cells/CELL/CELL.v is written by libsentry.views.verilog from the committed lib/sentry_tt_1p20V_25C.lib and names it on its first line. [[rebuilt]] compares it with build/verilog/CELL.v in `signoff run`, and tests/test_verilog.py checks that a Liberty file under build/ is refused.
    * - DR6
      - Under a layout fault signoff probes only labelled inner nets, so a drift bench on the unlabelled state node of the keeperless copy is void.
      - medium

@@ -14,8 +14,10 @@ The other cells of the plan are listed in signoff/pending until they are drawn.
 ## Commands
 
     make          builds every cell (build/gds) and its LEF (build/lef)
+    make lib      characterises the cells at tt and ss into build/lib (committed as lib/)
+    make verilog  writes the Verilog models with delays from the committed typical Liberty
     make qa       runs the template deck on the library, where it must find nothing, and on sg13g2_stdcell
-    make test     builds, extracts with signoff, runs the template deck and pytest, and ends with signoff run
+    make test     builds, extracts with signoff, characterises, runs the template deck and pytest, and ends with signoff run
 
 `make test` is the test command, and .ci/run calls it after it has installed the Python package in build/venv.
 
@@ -37,12 +39,13 @@ The flow needs the SG13G2 PDK under $PDK_ROOT, KLayout with its Python module (t
 |---|---|
 | template/ | row template |
 | cells/CELL/ | layout script, schematic, Verilog model |
-| libsentry/ | drawing library, template loader, LEF writer, template deck driver |
+| libsentry/ | drawing library, template loader, LEF and Verilog writers, characteriser, template deck driver |
 | decks/ | KLayout decks |
 | lef/ | committed LEF, and the DoubleHeightSite declaration |
+| lib/ | committed Liberty at tt and ss |
 | benches/ | ngspice benches |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | pytest tests |
 | doc/ | design review and run records |
 
-Committed LEF files are written by `python -m libsentry.views.lef` and must equal the rebuilt ones.
+Committed LEF, Liberty and Verilog files are written by `python -m libsentry.views.lef`, `python -m libsentry.characterize` and `python -m libsentry.views.verilog`, and must equal the rebuilt ones. The datasheet in doc/datasheet.md compares each cell with the nearest kit cell, characterised by the same code.

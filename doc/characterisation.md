@@ -33,7 +33,7 @@ Both runs characterise the two library cells at tt and ss on this machine, from 
 | run | workers | runs | CPU time (s) | wall time (s) |
 |---|---|---|---|---|
 | 8 cores, `make lib` at commit 88a24f8 | 8 | 100 | 199 | 27 |
-| restricted to 2 cores, `taskset -c 0,1`, on commit eb2291a's characteriser | 2 | 100 | 206 | 104 |
+| restricted to 2 cores, `taskset -c 0,1`, with the characteriser of commit 817dee4 | 2 | 100 | 206 | 104 |
 
 | cell | runs at one corner | CPU time at tt (s) | CPU time at ss (s) |
 |---|---|---|---|
