@@ -1,6 +1,6 @@
 PYTHON ?= python3
 export PYTHON
-CELLS := sentry_schmitt_1 sentry_celem2_1
+CELLS := sentry_schmitt_1 sentry_celem2_1 sentry_acelem2_1
 CONFIG := signoff/libsentry.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)

@@ -399,4 +399,194 @@ library (sentry_ss_1p08V_125C) {
       fall_capacitance : 0.002959;
     }
   }
+  cell (sentry_acelem2_1) {
+    area : 12.7008;
+    cell_leakage_power : 726.951;
+    leakage_power () {
+      value : 889.293;
+      when : "!A&!B&!Q";
+    }
+    leakage_power () {
+      value : 884.159;
+      when : "!A&B&!Q";
+    }
+    leakage_power () {
+      value : 650.211;
+      when : "!A&B&Q";
+    }
+    leakage_power () {
+      value : 796.468;
+      when : "A&!B&Q";
+    }
+    leakage_power () {
+      value : 414.623;
+      when : "A&B&Q";
+    }
+    statetable ("A B", "IQ") {
+      table : "L L : - : L, \
+               H - : - : H, \
+               L H : - : N";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      internal_node : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.08431, 0.18605, 0.254375, 0.366951, 0.555148, 0.868593, 1.39085", \
+            "0.120209, 0.222005, 0.290515, 0.403236, 0.591537, 0.905048, 1.42734", \
+            "0.153913, 0.255488, 0.324082, 0.436911, 0.625305, 0.938883, 1.46122", \
+            "0.207473, 0.30949, 0.377988, 0.490819, 0.679262, 0.992898, 1.51528", \
+            "0.287122, 0.391864, 0.460516, 0.573449, 0.761854, 1.07553, 1.59796", \
+            "0.402186, 0.51577, 0.58471, 0.698152, 0.887401, 1.20174, 1.72459", \
+            "0.569281, 0.703875, 0.774384, 0.889131, 1.08007, 1.39674, 1.92237" \
+          );
+        }
+        rise_transition (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.03662, 0.17392, 0.2704, 0.43005, 0.69744, 1.14313, 1.88597", \
+            "0.03675, 0.17392, 0.27039, 0.43006, 0.69745, 1.14314, 1.88598", \
+            "0.03817, 0.17394, 0.27042, 0.43007, 0.69745, 1.14315, 1.88598", \
+            "0.04448, 0.1746, 0.27069, 0.43013, 0.69749, 1.14316, 1.886", \
+            "0.05795, 0.17769, 0.27257, 0.43129, 0.69798, 1.14323, 1.88603", \
+            "0.08178, 0.18664, 0.27773, 0.43476, 0.70061, 1.14491, 1.88655", \
+            "0.11609, 0.21059, 0.29238, 0.4428, 0.70638, 1.15009, 1.89066" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!B";
+        cell_fall (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.160718, 0.272683, 0.340345, 0.450108, 0.63237, 0.935097, 1.43896", \
+            "0.190751, 0.302715, 0.370445, 0.480264, 0.662556, 0.965301, 1.46918", \
+            "0.220319, 0.332397, 0.400237, 0.510143, 0.692497, 0.995285, 1.49919", \
+            "0.278877, 0.392109, 0.460157, 0.570237, 0.752726, 1.0556, 1.55957", \
+            "0.378913, 0.500307, 0.569867, 0.680622, 0.863563, 1.16676, 1.67094", \
+            "0.549105, 0.68471, 0.758141, 0.873389, 1.06058, 1.36622, 1.87208", \
+            "0.843079, 1.00302, 1.08338, 1.20604, 1.40195, 1.7188, 2.23508" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.05152, 0.16319, 0.24219, 0.37411, 0.59607, 0.96659, 1.58442", \
+            "0.05154, 0.1632, 0.24219, 0.37411, 0.59607, 0.9666, 1.58443", \
+            "0.05167, 0.16322, 0.2422, 0.37412, 0.59608, 0.9666, 1.58443", \
+            "0.05468, 0.16363, 0.24233, 0.37415, 0.59608, 0.9666, 1.58443", \
+            "0.06322, 0.16915, 0.24574, 0.37557, 0.59623, 0.9666, 1.58444", \
+            "0.07627, 0.17939, 0.25491, 0.38364, 0.60195, 0.96889, 1.58446", \
+            "0.09378, 0.19502, 0.26853, 0.39552, 0.61392, 0.98118, 1.59326" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A";
+        cell_fall (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.150983, 0.262794, 0.330451, 0.440219, 0.622484, 0.925222, 1.4291", \
+            "0.182703, 0.294607, 0.362379, 0.472229, 0.654543, 0.957307, 1.4612", \
+            "0.217495, 0.329481, 0.3974, 0.507378, 0.689786, 0.992611, 1.49654", \
+            "0.28771, 0.400477, 0.468585, 0.578751, 0.761317, 1.06425, 1.56826", \
+            "0.407318, 0.528267, 0.597514, 0.708206, 0.891173, 1.19441, 1.69861", \
+            "0.606244, 0.744299, 0.817753, 0.933041, 1.12012, 1.42563, 1.93147", \
+            "0.946549, 1.11653, 1.1986, 1.32269, 1.51974, 1.83737, 2.35368" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.05153, 0.1632, 0.24219, 0.37412, 0.59607, 0.96659, 1.58443", \
+            "0.05155, 0.1632, 0.24219, 0.37412, 0.59609, 0.9666, 1.58444", \
+            "0.05171, 0.16323, 0.24221, 0.37412, 0.59608, 0.96659, 1.58443", \
+            "0.05471, 0.16363, 0.24234, 0.37415, 0.59608, 0.9666, 1.58443", \
+            "0.06552, 0.1687, 0.24524, 0.37514, 0.59615, 0.9666, 1.58443", \
+            "0.08189, 0.17914, 0.25404, 0.38263, 0.60099, 0.96821, 1.58444", \
+            "0.10245, 0.19597, 0.26744, 0.3934, 0.61173, 0.97913, 1.5915" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.005808, 0.006433, 0.006643, 0.006954, 0.007449, 0.008258, 0.009593", \
+            "0.005633, 0.006283, 0.006523, 0.006857, 0.007368, 0.008186, 0.009527", \
+            "0.005662, 0.00631, 0.006566, 0.006918, 0.007444, 0.008274, 0.009621", \
+            "0.005874, 0.00651, 0.006779, 0.00715, 0.007696, 0.008541, 0.0099", \
+            "0.00644, 0.007056, 0.007333, 0.00772, 0.008287, 0.009153, 0.010529", \
+            "0.007684, 0.008279, 0.008562, 0.00896, 0.009546, 0.010437, 0.011838", \
+            "0.010243, 0.010814, 0.011104, 0.011514, 0.012119, 0.013037, 0.014473" \
+          );
+        }
+        fall_power (power_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.011124, 0.012855, 0.01365, 0.014872, 0.016849, 0.020095, 0.025473", \
+            "0.011087, 0.012801, 0.013605, 0.014835, 0.016816, 0.020065, 0.025445", \
+            "0.011231, 0.012939, 0.013758, 0.015, 0.016992, 0.020247, 0.025632", \
+            "0.011732, 0.013453, 0.014297, 0.015565, 0.017577, 0.020847, 0.026241", \
+            "0.012878, 0.014663, 0.015558, 0.01688, 0.01894, 0.022248, 0.027668", \
+            "0.015257, 0.017158, 0.018116, 0.019526, 0.021692, 0.025101, 0.030602", \
+            "0.019801, 0.021926, 0.02298, 0.02451, 0.026829, 0.030432, 0.036152" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        fall_power (power_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.009954, 0.011659, 0.012453, 0.013675, 0.015651, 0.018897, 0.024277", \
+            "0.010035, 0.011732, 0.012541, 0.013775, 0.015759, 0.01901, 0.024391", \
+            "0.010306, 0.011987, 0.012816, 0.014069, 0.016068, 0.019328, 0.024716", \
+            "0.011077, 0.012751, 0.013603, 0.014885, 0.016909, 0.020189, 0.02559", \
+            "0.012623, 0.014363, 0.015254, 0.016582, 0.018654, 0.021974, 0.027403", \
+            "0.015501, 0.0174, 0.018355, 0.019767, 0.02194, 0.025358, 0.030869", \
+            "0.020772, 0.022994, 0.02407, 0.02562, 0.027959, 0.031582, 0.037319" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.002793;
+      rise_capacitance : 0.00273;
+      fall_capacitance : 0.002793;
+    }
+    pin (B) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.001749;
+      rise_capacitance : 0.001305;
+      fall_capacitance : 0.001749;
+    }
+  }
 }

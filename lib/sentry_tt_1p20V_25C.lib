@@ -399,4 +399,194 @@ library (sentry_tt_1p20V_25C) {
       fall_capacitance : 0.003081;
     }
   }
+  cell (sentry_acelem2_1) {
+    area : 12.7008;
+    cell_leakage_power : 159.028;
+    leakage_power () {
+      value : 177.798;
+      when : "!A&!B&!Q";
+    }
+    leakage_power () {
+      value : 159.499;
+      when : "!A&B&!Q";
+    }
+    leakage_power () {
+      value : 181.103;
+      when : "!A&B&Q";
+    }
+    leakage_power () {
+      value : 154.03;
+      when : "A&!B&Q";
+    }
+    leakage_power () {
+      value : 122.712;
+      when : "A&B&Q";
+    }
+    statetable ("A B", "IQ") {
+      table : "L L : - : L, \
+               H - : - : H, \
+               L H : - : N";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      internal_node : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.054847, 0.119961, 0.163623, 0.235551, 0.355773, 0.556001, 0.889616", \
+            "0.088572, 0.153604, 0.197434, 0.269512, 0.38985, 0.590156, 0.923821", \
+            "0.11457, 0.179688, 0.223494, 0.295598, 0.41598, 0.616327, 0.950025", \
+            "0.153705, 0.219828, 0.263709, 0.335819, 0.456206, 0.656584, 0.990317", \
+            "0.210803, 0.280354, 0.324319, 0.396716, 0.51749, 0.718078, 1.05196", \
+            "0.293872, 0.372196, 0.416613, 0.489507, 0.611029, 0.812777, 1.14781", \
+            "0.418705, 0.514403, 0.561121, 0.635727, 0.759157, 0.963141, 1.30096" \
+          );
+        }
+        rise_transition (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.02373, 0.11261, 0.17504, 0.27838, 0.45142, 0.73988, 1.22068", \
+            "0.02469, 0.11263, 0.17506, 0.27837, 0.45144, 0.7399, 1.22069", \
+            "0.02773, 0.11291, 0.17514, 0.27841, 0.45145, 0.7399, 1.22069", \
+            "0.03439, 0.11422, 0.17597, 0.27888, 0.45159, 0.73993, 1.2207", \
+            "0.04641, 0.11789, 0.17813, 0.28044, 0.45274, 0.74053, 1.2208", \
+            "0.06419, 0.1281, 0.1839, 0.28374, 0.45547, 0.74296, 1.22252", \
+            "0.08668, 0.15065, 0.19961, 0.29232, 0.46036, 0.7474, 1.22716" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!B";
+        cell_fall (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.10544, 0.176455, 0.218674, 0.28683, 0.399704, 0.58696, 0.898482", \
+            "0.133428, 0.204477, 0.246795, 0.315026, 0.427953, 0.615243, 0.926785", \
+            "0.16163, 0.23305, 0.275485, 0.343813, 0.456812, 0.64415, 0.955723", \
+            "0.211433, 0.286966, 0.329911, 0.398538, 0.511753, 0.699242, 1.01091", \
+            "0.297083, 0.380084, 0.42543, 0.496467, 0.611419, 0.799856, 1.11218", \
+            "0.445357, 0.540752, 0.589862, 0.66509, 0.785306, 0.979689, 1.29635", \
+            "0.708353, 0.823391, 0.879103, 0.961615, 1.09026, 1.29509, 1.62545" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.03372, 0.10225, 0.15045, 0.23091, 0.36638, 0.59262, 0.96993", \
+            "0.03387, 0.1023, 0.15044, 0.2309, 0.36637, 0.59261, 0.96993", \
+            "0.0348, 0.10243, 0.15048, 0.2309, 0.36638, 0.59262, 0.96993", \
+            "0.03946, 0.10486, 0.15179, 0.23125, 0.36641, 0.59262, 0.96993", \
+            "0.04618, 0.11063, 0.15705, 0.23551, 0.36877, 0.59311, 0.96992", \
+            "0.05535, 0.11913, 0.1646, 0.24256, 0.37595, 0.59958, 0.97313", \
+            "0.0663, 0.13121, 0.17569, 0.25252, 0.38547, 0.61035, 0.98576" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A";
+        cell_fall (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.099069, 0.169991, 0.21221, 0.280367, 0.393243, 0.580503, 0.892029", \
+            "0.131815, 0.202817, 0.245183, 0.313454, 0.426411, 0.613718, 0.925274", \
+            "0.167016, 0.238212, 0.280697, 0.349084, 0.462134, 0.649507, 0.961103", \
+            "0.229975, 0.304763, 0.347578, 0.416203, 0.529444, 0.716956, 1.02865", \
+            "0.335942, 0.419501, 0.464717, 0.535655, 0.650256, 0.83863, 1.15091", \
+            "0.517674, 0.617578, 0.667305, 0.742963, 0.863439, 1.05785, 1.3741", \
+            "0.839872, 0.966112, 1.02474, 1.10994, 1.24095, 1.44756, 1.77892" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.03381, 0.10228, 0.15044, 0.2309, 0.36637, 0.59261, 0.96992", \
+            "0.03378, 0.10231, 0.15045, 0.2309, 0.36638, 0.59262, 0.96993", \
+            "0.03464, 0.10243, 0.15048, 0.23091, 0.36637, 0.59262, 0.96993", \
+            "0.04015, 0.10442, 0.1514, 0.23112, 0.3664, 0.59262, 0.96993", \
+            "0.04888, 0.11036, 0.15651, 0.23472, 0.36809, 0.59275, 0.96993", \
+            "0.06008, 0.11946, 0.16387, 0.24125, 0.37462, 0.59814, 0.97201", \
+            "0.07223, 0.13259, 0.1752, 0.25054, 0.38277, 0.60758, 0.98294" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.007118, 0.007998, 0.008312, 0.008777, 0.009521, 0.010738, 0.012749", \
+            "0.006991, 0.007887, 0.008252, 0.008764, 0.009541, 0.010781, 0.012806", \
+            "0.007224, 0.008089, 0.008471, 0.009006, 0.009808, 0.011065, 0.013104", \
+            "0.007832, 0.008667, 0.009059, 0.009615, 0.010442, 0.011724, 0.013781", \
+            "0.00924, 0.010019, 0.010414, 0.010982, 0.011833, 0.013144, 0.015229", \
+            "0.012178, 0.012892, 0.013284, 0.013858, 0.014727, 0.016069, 0.018194", \
+            "0.018106, 0.018728, 0.01912, 0.019702, 0.020589, 0.021964, 0.024138" \
+          );
+        }
+        fall_power (power_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.014233, 0.01672, 0.017891, 0.019686, 0.022584, 0.027337, 0.035209", \
+            "0.014415, 0.016879, 0.018074, 0.019891, 0.022805, 0.027569, 0.035447", \
+            "0.01499, 0.017452, 0.018675, 0.020518, 0.023453, 0.028232, 0.03612", \
+            "0.016327, 0.018854, 0.020134, 0.022035, 0.025021, 0.029837, 0.03775", \
+            "0.019122, 0.021763, 0.023127, 0.025143, 0.028251, 0.033173, 0.041166", \
+            "0.024479, 0.027345, 0.02882, 0.030985, 0.034294, 0.039462, 0.047702", \
+            "0.034522, 0.037795, 0.039446, 0.041835, 0.04543, 0.050967, 0.059686" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        fall_power (power_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.012713, 0.015172, 0.016341, 0.018135, 0.021033, 0.025787, 0.033659", \
+            "0.01316, 0.01559, 0.016797, 0.018625, 0.021548, 0.026317, 0.034199", \
+            "0.014054, 0.016449, 0.017683, 0.019543, 0.022495, 0.027285, 0.035181", \
+            "0.015917, 0.018354, 0.019629, 0.02154, 0.024542, 0.029373, 0.037298", \
+            "0.019406, 0.021993, 0.023343, 0.025355, 0.028469, 0.033402, 0.041406", \
+            "0.025802, 0.028726, 0.030206, 0.032377, 0.035696, 0.040878, 0.049126", \
+            "0.037514, 0.041069, 0.0428, 0.045263, 0.048926, 0.054524, 0.063293" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.002919;
+      rise_capacitance : 0.002856;
+      fall_capacitance : 0.002919;
+    }
+    pin (B) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.001809;
+      rise_capacitance : 0.001363;
+      fall_capacitance : 0.001809;
+    }
+  }
 }

@@ -50,6 +50,28 @@ CELLS = {
         statetable=("L L : - : L", "H H : - : H", "L H : - : N", "H L : - : N"),
         storage={"x": "!Q"},
     ),
+    "sentry_acelem2_1": CellSpec(
+        name="sentry_acelem2_1",
+        ports=("Q", "A", "B"),
+        inputs=("A", "B"),
+        outputs=("Q",),
+        kind="celement",
+        function={"Q": "IQ"},
+        verilog=(
+            "  reg IQ;\n"
+            "\n"
+            "  // A sets Q, A and B both low clear it, B alone holds it\n"
+            "  always @(A or B)\n"
+            "    if (A)\n"
+            "      IQ = 1'b1;\n"
+            "    else if (!B)\n"
+            "      IQ = 1'b0;\n"
+            "\n"
+            "  assign Q = IQ;\n"
+        ),
+        statetable=("L L : - : L", "H - : - : H", "L H : - : N"),
+        storage={"x": "!Q"},
+    ),
     "sg13g2_inv_1": CellSpec(
         name="sg13g2_inv_1",
         ports=("Y", "A"),

@@ -267,3 +267,33 @@ def test_table_point_not_reached():
     spec = CELLS["sentry_celem2_1"]
     with pytest.raises(CharError, match="no run for input slew 1.263"):
         run.assemble(spec, TT, fake_results(spec, skip_slew=1.263))
+
+
+def test_slowest_side_state_in_either_order():
+    fast = ([0.10, 0.20], [0.05, 0.30])
+    slow = ([0.12, 0.18], [0.06, 0.25])
+    for first, second in ((fast, slow), (slow, fast)):
+        kept = run.slowest(run.slowest(None, first), second)
+        assert kept == ([0.12, 0.20], [0.06, 0.30])
+
+
+def test_asymmetric_celement_plans():
+    spec = CELLS["sentry_acelem2_1"]
+    plans = stimulus.arc_plans(spec)
+    assert [(p.related, p.edge, p.output_edge, p.when) for p in plans] == [
+        ("A", "rise", "rise", ""), ("A", "rise", "rise", ""), ("A", "fall", "fall", "!B"), ("B", "fall", "fall", "!A")]
+    # A rises from both side states of B; with B high the stored low level is set first
+    assert plans[1].start == {"A": 0, "B": 0} and plans[1].side == {"B": 1}
+    quiet = stimulus.passive_plans(spec)
+    assert [(p.related, p.edge) for p in quiet] == [("B", "rise")]
+    assert stimulus.next_state(spec, {"A": 0, "B": 1}, 1) == 1
+    assert stimulus.next_state(spec, {"A": 1, "B": 0}, 0) == 1
+
+
+def test_quiet_edge_must_leave_the_output_at_a_rail():
+    spec = CELLS["sentry_acelem2_1"]
+    plan = stimulus.passive_plans(spec)[0]
+    quiet = run.Job(spec.name, TT, Path("unused"), "input", plan, SLEWS[1])
+    assert run.input_figure(quiet, [[-2.4e-15, 0.001]]) == pytest.approx(0.002)
+    with pytest.raises(CharError, match="between the rails"):
+        run.input_figure(quiet, [[-2.4e-15, 0.6]])

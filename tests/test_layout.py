@@ -7,7 +7,7 @@ from libsentry import ROOT
 from libsentry import template as templates
 from libsentry.layout import Cell, LayoutError
 
-CELLS = ["sentry_schmitt_1", "sentry_celem2_1"]
+CELLS = ["sentry_schmitt_1", "sentry_celem2_1", "sentry_acelem2_1"]
 
 
 def build(name):

@@ -30,13 +30,13 @@ class Job:
     cell: str
     corner: Corner
     netlist: Path
-    kind: str                # arc or state
+    kind: str                # arc, input or state
     plan: object
     slew: float = 0.0
 
     @property
     def label(self):
-        if self.kind == "arc":
+        if self.kind in ("arc", "input"):
             return f"{self.cell} {self.corner.name} {self.plan.related} {self.plan.edge} slew {self.slew}"
         return f"{self.cell} {self.corner.name} leakage {self.plan.when}"
 
@@ -76,6 +76,8 @@ def jobs_for(spec, corner, netlist):
     spice.subckt_ports(netlist, spec.name)
     jobs = [Job(spec.name, corner, netlist, "arc", plan, slew)
             for plan in stimulus.arc_plans(spec) for slew in SLEWS]
+    jobs += [Job(spec.name, corner, netlist, "input", plan, SLEWS[CAPACITANCE_POINT[0]])
+             for plan in stimulus.passive_plans(spec)]
     jobs += [Job(spec.name, corner, netlist, "state", plan) for plan in stimulus.state_plans(spec)]
     return jobs
 
@@ -85,6 +87,9 @@ def simulate(job, folder):
     if job.kind == "arc":
         output, seconds = spice.run(stimulus.arc_deck(spec, job.plan, job.slew, job.corner, job.netlist), folder, "arc")
         return spice.parse_points(output, "point", 8, len(LOADS)), seconds
+    if job.kind == "input":
+        output, seconds = spice.run(stimulus.input_deck(spec, job.plan, job.slew, job.corner, job.netlist), folder, "input")
+        return spice.parse_points(output, "quiet", 2, 1), seconds
     output, seconds = spice.run(stimulus.state_deck(spec, job.plan, job.corner, job.netlist), folder, "state")
     return spice.parse_points(output, "state", 1 + len(spec.outputs), 1), seconds
 
@@ -111,6 +116,15 @@ def arc_figures(job, rows):
     return delays, transitions, energies, inputs
 
 
+def input_figure(job, rows):
+    """Pin capacitance of an input edge that must leave the output at its rail."""
+    vdd = job.corner.vdd
+    charge, level = rows[0]
+    if min(level, vdd - level) > RAIL_SHARE * vdd:
+        raise CharError(f"{job.label}: the output ends at {level:.3g} V, between the rails")
+    return abs(charge) / vdd * 1e12
+
+
 def state_figures(job, rows, spec):
     vdd = job.corner.vdd
     leak, *levels = rows[0]
@@ -131,6 +145,13 @@ def greatest(values):
     return max(values)
 
 
+def slowest(kept, new):
+    """Point by point, the greater of the figures of two side states of one arc."""
+    if kept is None:
+        return new
+    return tuple([max(a, b) for a, b in zip(old, fresh)] for old, fresh in zip(kept, new))
+
+
 def assemble(spec, corner, results):
     """CellResult of one cell at one corner from the figures of its runs."""
     cell = CellResult(spec.name, area(spec))
@@ -141,11 +162,16 @@ def assemble(spec, corner, results):
         if job.kind == "state":
             cell.leakage.append(Leakage(job.plan.when, round(state_figures(job, rows, spec), 6)))
             continue
+        if job.kind == "input":
+            capacitance.setdefault(job.plan.related, {}).setdefault(job.plan.edge, []).append(
+                input_figure(job, rows))
+            continue
         delays, transitions, energies, inputs = arc_figures(job, rows)
         key = (job.plan.related, job.plan.pin, job.plan.when, job.plan.sense)
-        slot = arcs.setdefault(key, {})
-        slot.setdefault(job.plan.output_edge, {})[job.slew] = (delays, transitions)
-        power.setdefault((job.plan.related, job.plan.pin), {}).setdefault(job.plan.output_edge, {})[job.slew] = energies
+        edge = arcs.setdefault(key, {}).setdefault(job.plan.output_edge, {})
+        edge[job.slew] = slowest(edge.get(job.slew), (delays, transitions))
+        energy = power.setdefault((job.plan.related, job.plan.pin), {}).setdefault(job.plan.output_edge, {})
+        energy[job.slew] = slowest(energy.get(job.slew), (energies,))
         if job.slew == SLEWS[CAPACITANCE_POINT[0]]:
             capacitance.setdefault(job.plan.related, {}).setdefault(job.plan.edge, []).append(inputs[CAPACITANCE_POINT[1]])
 
@@ -153,7 +179,7 @@ def assemble(spec, corner, results):
         missing = [slew for slew in SLEWS if slew not in by_slew]
         if missing:
             raise CharError(f"{spec.name} {corner.name}: no run for input slew {missing[0]} ns")
-        rows = [by_slew[slew][position] if position is not None else by_slew[slew] for slew in SLEWS]
+        rows = [by_slew[slew][position] for slew in SLEWS]
         return Table(list(SLEWS), list(LOADS), [[round(value, 6) for value in row] for row in rows])
 
     for (related, pin, when, sense), edges in arcs.items():
@@ -166,9 +192,9 @@ def assemble(spec, corner, results):
     for (related, pin), edges in power.items():
         entry = Power(related, pin)
         if "rise" in edges:
-            entry.rise_power = table(edges["rise"], None)
+            entry.rise_power = table(edges["rise"], 0)
         if "fall" in edges:
-            entry.fall_power = table(edges["fall"], None)
+            entry.fall_power = table(edges["fall"], 0)
         cell.power.append(entry)
 
     for pin in spec.inputs:

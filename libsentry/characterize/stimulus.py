@@ -41,56 +41,127 @@ class StatePlan:
     vector: dict
 
 
-def combinational_inverter(spec):
-    (pin,), (output,) = spec.inputs, spec.outputs
-    return [
-        ArcPlan(pin, "rise", output, "fall", "negative_unate", "", {pin: 0}, {}),
-        ArcPlan(pin, "fall", output, "rise", "negative_unate", "", {pin: 1}, {}),
-    ]
+def evaluate(expression, levels):
+    """A Liberty function of ! & | ^ and parentheses, on 0 and 1 levels."""
+    python = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
+    names = {name: bool(level) for name, level in levels.items()}
+    try:
+        return int(bool(eval(python, {"__builtins__": {}}, names)))
+    except (NameError, SyntaxError) as error:
+        raise ValueError(f"cannot evaluate {expression!r}: {error}") from None
 
 
-def celement(spec):
-    """Each input moves last: the other input already holds the new level."""
+def next_state(spec, vector, stored):
+    """Output level after the inputs settle at vector, from the stored level."""
+    output = spec.outputs[0]
+    if not spec.statetable:
+        return evaluate(spec.function[output], vector)
+    for row in spec.statetable:
+        levels, _, result = (part.split() for part in row.split(":"))
+        if all(code == "-" or (code == "H") == bool(vector[pin]) for code, pin in zip(levels, spec.inputs)):
+            return stored if result == ["N"] else int(result == ["H"])
+    raise ValueError(f"{spec.name}: no statetable row for {vector}")
+
+
+def _vectors(pins):
+    for code in range(2 ** len(pins)):
+        yield {pin: (code >> (len(pins) - 1 - k)) & 1 for k, pin in enumerate(pins)}
+
+
+def _condition(pins, assignments, all_count):
+    """Liberty when condition that holds exactly on the listed side assignments."""
+    if len(assignments) == all_count:
+        return ""
+    products = ["&".join(pin if levels[pin] else f"!{pin}" for pin in pins) for levels in assignments]
+    return products[0] if len(products) == 1 else "|".join(f"({product})" for product in products)
+
+
+def _start(spec, target, stored):
+    """Input vector that sets the stored level whatever came before, nearest to the target."""
+    candidates = [vector for vector in _vectors(spec.inputs)
+                  if next_state(spec, vector, 0) == stored and next_state(spec, vector, 1) == stored]
+    if not candidates:
+        raise ValueError(f"{spec.name}: no input vector sets the output to {stored}")
+    return dict(min(candidates, key=lambda vector: sum(vector[pin] != target[pin] for pin in spec.inputs)))
+
+
+def arc_plans(spec):
+    """Every input edge that moves the output, from every side state and stored level that allows it.
+
+    Plans of one arc (same input edge, output edge and when) are run apart and the slowest is kept.
+    """
+    if len(spec.outputs) != 1 or spec.kind not in ("combinational", "celement"):
+        raise ValueError(f"{spec.name}: no arc plan for a {spec.kind} cell")
     output = spec.outputs[0]
     plans = []
     for pin in spec.inputs:
         others = [other for other in spec.inputs if other != pin]
-        high = "&".join(others)
-        low = "&".join(f"!{other}" for other in others)
-        plans.append(ArcPlan(pin, "rise", output, "rise", "positive_unate", high,
-                             {name: 0 for name in spec.inputs}, {other: 1 for other in others}))
-        plans.append(ArcPlan(pin, "fall", output, "fall", "positive_unate", low,
-                             {name: 1 for name in spec.inputs}, {other: 0 for other in others}))
+        for edge, before, after in (("rise", 0, 1), ("fall", 1, 0)):
+            moves = {}
+            for side in _vectors(others):
+                for stored in (0, 1):
+                    pre = dict(side, **{pin: before})
+                    if next_state(spec, pre, stored) != stored:
+                        continue
+                    result = next_state(spec, dict(side, **{pin: after}), stored)
+                    if result != stored:
+                        moves.setdefault("rise" if result else "fall", []).append((side, stored, pre))
+            for output_edge, found in moves.items():
+                sides = []
+                for side, _, _ in found:
+                    if side not in sides:
+                        sides.append(side)
+                when = _condition(others, sides, 2 ** len(others))
+                sense = "positive_unate" if output_edge == edge else "negative_unate"
+                for side, stored, pre in found:
+                    plans.append(_plan(spec, pin, edge, output, output_edge, sense, when, pre, stored))
     return plans
 
 
-def arc_plans(spec):
-    if spec.kind == "combinational" and len(spec.inputs) == 1 and spec.function.get(spec.outputs[0]) == "!" + spec.inputs[0]:
-        return combinational_inverter(spec)
-    if spec.kind == "celement":
-        return celement(spec)
-    raise ValueError(f"{spec.name}: no arc plan for a {spec.kind} cell of this function")
+def _plan(spec, pin, edge, output, output_edge, sense, when, pre, stored):
+    # set the stored level first, then move to the side state before the edge
+    start = _start(spec, pre, stored)
+    moved = {name: level for name, level in pre.items() if start[name] != level}
+    return ArcPlan(pin, edge, output, output_edge, sense, when, start, moved)
+
+
+def passive_plans(spec):
+    """An input edge that leaves the output alone, for each input edge that has no arc.
+
+    Its only use is the pin capacitance of that edge.
+    """
+    output = spec.outputs[0]
+    covered = {(plan.related, plan.edge) for plan in arc_plans(spec)}
+    plans = []
+    for pin in spec.inputs:
+        others = [other for other in spec.inputs if other != pin]
+        for edge, before, after in (("rise", 0, 1), ("fall", 1, 0)):
+            if (pin, edge) in covered:
+                continue
+            for side in _vectors(others):
+                stored = next(
+                    (level for level in (0, 1) if next_state(spec, dict(side, **{pin: before}), level) == level
+                     and next_state(spec, dict(side, **{pin: after}), level) == level), None)
+                if stored is not None:
+                    plans.append(_plan(spec, pin, edge, output, "", "", "", dict(side, **{pin: before}), stored))
+                    break
+            else:
+                raise ValueError(f"{spec.name}: no quiet {edge} of {pin} for its capacitance")
+    return plans
 
 
 def state_plans(spec):
-    """Every input vector, and for a C-element each stored level that it can hold."""
-    if spec.kind == "combinational":
-        (pin,), (output,) = spec.inputs, spec.outputs
-        return [StatePlan(f"{pin}&!{output}", {pin: 1}), StatePlan(f"!{pin}&{output}", {pin: 0})]
-    if spec.kind == "celement":
-        output = spec.outputs[0]
-        plans = []
-        count = len(spec.inputs)
-        for code in range(2 ** count):
-            vector = {pin: (code >> (count - 1 - k)) & 1 for k, pin in enumerate(spec.inputs)}
-            levels = set(vector.values())
-            stored = sorted(levels) if len(levels) > 1 else [vector[spec.inputs[0]]]
-            for value in stored:
-                terms = [pin if vector[pin] else f"!{pin}" for pin in spec.inputs]
-                terms.append(output if value else f"!{output}")
-                plans.append(StatePlan("&".join(terms), vector))
-        return plans
-    raise ValueError(f"{spec.name}: no state plan for a {spec.kind} cell")
+    """Every input vector with each output level that it can hold."""
+    output = spec.outputs[0]
+    plans = []
+    for vector in _vectors(spec.inputs):
+        for stored in (0, 1):
+            if next_state(spec, vector, stored) != stored:
+                continue
+            terms = [pin if vector[pin] else f"!{pin}" for pin in spec.inputs]
+            terms.append(output if stored else f"!{output}")
+            plans.append(StatePlan("&".join(terms), vector))
+    return plans
 
 
 def _sources(spec, events, vdd):
@@ -141,6 +212,29 @@ def arc_deck(spec, plan, slew, corner, netlist):
         + f"cload {output} 0 {{cload}}\n"
         + ".control\n"
         + runs
+        + "quit\n"
+        + ".endc\n"
+        + ".end\n"
+    )
+
+
+def input_deck(spec, plan, slew, corner, netlist):
+    """Charge drawn by one input edge that leaves the output where it is."""
+    vdd = corner.vdd
+    edge_end = EDGE_TIME + ramp(slew)
+    related = plan.related.lower()
+    return (
+        f"* {spec.name} {plan.related} {plan.edge} with the output held, slew {slew} ns\n"
+        + header(corner, netlist)
+        + instance(netlist, spec.name)
+        + _supplies()
+        + _sources(spec, plan.events(slew), vdd)
+        + f"cload {plan.pin.lower()} 0 {LOADS[0]:.6g}p\n"
+        + ".control\n"
+        + f"tran {MAX_STEP:.6g}n {edge_end + 0.5:.6g}n 0 {MAX_STEP:.6g}n\n"
+        + f"meas tran input integ i(v{related}) from={EDGE_TIME:.6g}n to={edge_end + 0.5:.6g}n\n"
+        + f"meas tran level find v({plan.pin.lower()}) at={edge_end + 0.4:.6g}n\n"
+        + "echo quiet $&input $&level\n"
         + "quit\n"
         + ".endc\n"
         + ".end\n"

@@ -8,6 +8,7 @@ libsentry is an add-on rule kit and a small cell library for the standard-cell r
 |---|---|---|---|
 | sentry_schmitt_1 | Schmitt inverter, Y = !A | single | drawn |
 | sentry_celem2_1 | 2-input C-element with weak keeper, Q follows A and B when they agree | single | drawn |
+| sentry_acelem2_1 | asymmetric C-element with weak keeper, A sets Q, A and B both low clear it | single | drawn |
 
 The other cells of the plan are listed in signoff/pending until they are drawn.
 
