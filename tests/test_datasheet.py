@@ -1,6 +1,7 @@
 import pytest
 
 from libsentry import datasheet
+from libsentry.cells import library_cells
 from libsentry.characterize.model import Arc, CellResult, Leakage, Pin, Power, Table, save_cell
 from libsentry.characterize.spice import LOADS, SLEWS
 
@@ -49,8 +50,8 @@ def test_missing_result(tmp_path):
 
 
 def test_results_of_two_trees(tmp_path):
-    save_cell(cell("sentry_schmitt_1", [("A&!Y", 1.0)], "abc1234"), tmp_path / "tt" / "sentry_schmitt_1.json")
+    for spec in library_cells():
+        save_cell(cell(spec.name, [("A&!Y", 1.0)], "abc1234"), tmp_path / "tt" / f"{spec.name}.json")
     save_cell(cell("sg13g2_inv_1", [("A&!Y", 1.0)], "def5678"), tmp_path / "tt" / "sg13g2_inv_1.json")
-    save_cell(cell("sentry_celem2_1", [("A&!Y", 1.0)], "abc1234"), tmp_path / "tt" / "sentry_celem2_1.json")
     with pytest.raises(datasheet.DatasheetError, match="more than one tree"):
         datasheet.write(tmp_path / "out.md", tmp_path)
