@@ -72,6 +72,17 @@ CELLS = {
         statetable=("L L : - : L", "H - : - : H", "L H : - : N"),
         storage={"x": "!Q"},
     ),
+    "sg13g2_dlhq_1": CellSpec(
+        name="sg13g2_dlhq_1",
+        ports=("Q", "D", "GATE"),
+        inputs=("D", "GATE"),
+        outputs=("Q",),
+        kind="latch",
+        function={"Q": "IQ"},
+        latch={"enable": "GATE", "data_in": "D"},
+        storage={"qint": "Q", "qint_b": "!Q"},
+        kit=True,
+    ),
     "sg13g2_inv_1": CellSpec(
         name="sg13g2_inv_1",
         ports=("Y", "A"),

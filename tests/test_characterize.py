@@ -7,7 +7,7 @@ import pytest
 
 from libsentry import ROOT
 from libsentry.cells import CELLS
-from libsentry.characterize import run, spice, stimulus
+from libsentry.characterize import constraint, run, spice, stimulus
 from libsentry.characterize.model import Corner
 from libsentry.characterize.spice import LOADS, SLEWS, CharError
 
@@ -297,3 +297,69 @@ def test_quiet_edge_must_leave_the_output_at_a_rail():
     assert run.input_figure(quiet, [[-2.4e-15, 0.001]]) == pytest.approx(0.002)
     with pytest.raises(CharError, match="between the rails"):
         run.input_figure(quiet, [[-2.4e-15, 0.6]])
+
+
+# setup and hold search
+
+def step_at(boundary):
+    """A pass/fail step like a latch's hold boundary: 0.9 above zero below it, -0.09 from it on."""
+    calls = []
+
+    def evaluate(offset):
+        calls.append(offset)
+        return -0.09 if offset >= boundary else 0.9
+    return evaluate, calls
+
+
+@pytest.mark.parametrize("boundary, guess", [(-0.0907, None), (0.2961, 0.18), (-0.29, -0.17), (0.013, 0.0)])
+def test_search_finds_a_step(boundary, guess):
+    evaluate, calls = step_at(boundary)
+    value, runs = constraint.search(evaluate, guess)
+    assert boundary <= value <= boundary + constraint.TOLERANCE
+    assert runs == len(calls) <= constraint.RUN_LIMIT
+
+
+def test_search_with_outright_failures():
+    value, _ = constraint.search(lambda offset: None if offset < 0.1 else (0.1 - offset), None)
+    assert 0.1 <= value <= 0.1 + constraint.TOLERANCE
+
+
+def test_search_passes_everywhere_in_range():
+    assert constraint.search(lambda offset: -1.0, None)[0] == constraint.EARLIEST
+
+
+def test_search_fails_everywhere_in_range():
+    with pytest.raises(CharError, match="fails even with the data edge"):
+        constraint.search(lambda offset: 1.0, None)
+
+
+def test_search_gives_up_after_the_run_limit(monkeypatch):
+    monkeypatch.setattr(constraint, "RUN_LIMIT", 5)
+    evaluate, calls = step_at(0.6123)
+    with pytest.raises(CharError, match="no boundary"):
+        constraint.search(evaluate, None)
+    assert len(calls) == 5
+
+
+def test_grid_order_moves_to_neighbours():
+    order = [(row, column) for row, column, _, _ in constraint.grid_order()]
+    assert order == [(0, 0), (0, 1), (0, 2), (1, 2), (1, 1), (1, 0), (2, 0), (2, 1), (2, 2)]
+
+
+def test_waveform_crossing():
+    rows = [(0.0, 0.0, 0.0), (1.0, 1.2, 0.0), (2.0, 1.2, 0.6), (3.0, 1.2, 1.2)] + [(4.0 + k, 1.2, 1.2) for k in range(8)]
+    assert constraint.crossing(rows, 0, 0.6, True, 0.0) == pytest.approx(0.5)
+    assert constraint.crossing(rows, 1, 0.6, True, 0.5) == pytest.approx(2.0)
+    assert constraint.crossing(rows, 1, 0.6, False, 0.0) is None
+
+
+def test_garbled_waveform(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("1e-12 0.0 1e-12 0.0\nthis is no number\n")
+    with pytest.raises(CharError, match="no row of numbers"):
+        constraint.read_wave(path)
+    path.write_text("1e-12 0.0 1e-12\n" * 20)
+    with pytest.raises(CharError, match="3 columns"):
+        constraint.read_wave(path)
+    with pytest.raises(CharError, match="cannot read"):
+        constraint.read_wave(tmp_path / "absent.txt")

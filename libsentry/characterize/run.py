@@ -11,7 +11,7 @@ from pathlib import Path
 
 from libsentry import ROOT
 from libsentry.cells import CELLS
-from libsentry.characterize import spice, stimulus
+from libsentry.characterize import constraint, spice, stimulus
 from libsentry.characterize.model import Arc, CellResult, Corner, Leakage, Pin, Power, Table, save_cell
 from libsentry.characterize.spice import LOADS, SLEWS, CharError
 
@@ -30,7 +30,7 @@ class Job:
     cell: str
     corner: Corner
     netlist: Path
-    kind: str                # arc, input or state
+    kind: str                # arc, input, state or constraint
     plan: object
     slew: float = 0.0
 
@@ -38,6 +38,8 @@ class Job:
     def label(self):
         if self.kind in ("arc", "input"):
             return f"{self.cell} {self.corner.name} {self.plan.related} {self.plan.edge} slew {self.slew}"
+        if self.kind == "constraint":
+            return f"{self.cell} {self.corner.name} {self.plan.kind} of {self.plan.data_edge}"
         return f"{self.cell} {self.corner.name} leakage {self.plan.when}"
 
 
@@ -79,6 +81,8 @@ def jobs_for(spec, corner, netlist):
     jobs += [Job(spec.name, corner, netlist, "input", plan, SLEWS[CAPACITANCE_POINT[0]])
              for plan in stimulus.passive_plans(spec)]
     jobs += [Job(spec.name, corner, netlist, "state", plan) for plan in stimulus.state_plans(spec)]
+    if spec.latch:
+        jobs += [Job(spec.name, corner, netlist, "constraint", plan) for plan in constraint.constraint_plans()]
     return jobs
 
 
@@ -87,6 +91,9 @@ def simulate(job, folder):
     if job.kind == "arc":
         output, seconds = spice.run(stimulus.arc_deck(spec, job.plan, job.slew, job.corner, job.netlist), folder, "arc")
         return spice.parse_points(output, "point", 8, len(LOADS)), seconds
+    if job.kind == "constraint":
+        values, runs, seconds = constraint.constraint(spec, job.plan, job.corner, job.netlist, folder)
+        return (values, runs), seconds
     if job.kind == "input":
         output, seconds = spice.run(stimulus.input_deck(spec, job.plan, job.slew, job.corner, job.netlist), folder, "input")
         return spice.parse_points(output, "quiet", 2, 1), seconds
@@ -155,9 +162,14 @@ def slowest(kept, new):
 def assemble(spec, corner, results):
     """CellResult of one cell at one corner from the figures of its runs."""
     cell = CellResult(spec.name, area(spec))
-    arcs, power, capacitance = {}, {}, {}
+    arcs, power, capacitance, constraints = {}, {}, {}, {}
     for job, rows, seconds in results:
         cell.cpu_seconds += seconds
+        if job.kind == "constraint":
+            values, runs = rows
+            cell.runs += runs
+            constraints.setdefault(job.plan.kind, {})[job.plan.data_edge] = values
+            continue
         cell.runs += 1
         if job.kind == "state":
             cell.leakage.append(Leakage(job.plan.when, round(state_figures(job, rows, spec), 6)))
@@ -167,7 +179,7 @@ def assemble(spec, corner, results):
                 input_figure(job, rows))
             continue
         delays, transitions, energies, inputs = arc_figures(job, rows)
-        key = (job.plan.related, job.plan.pin, job.plan.when, job.plan.sense)
+        key = (job.plan.related, job.plan.pin, job.plan.when, job.plan.sense, job.plan.timing_type)
         edge = arcs.setdefault(key, {}).setdefault(job.plan.output_edge, {})
         edge[job.slew] = slowest(edge.get(job.slew), (delays, transitions))
         energy = power.setdefault((job.plan.related, job.plan.pin), {}).setdefault(job.plan.output_edge, {})
@@ -182,13 +194,23 @@ def assemble(spec, corner, results):
         rows = [by_slew[slew][position] for slew in SLEWS]
         return Table(list(SLEWS), list(LOADS), [[round(value, 6) for value in row] for row in rows])
 
-    for (related, pin, when, sense), edges in arcs.items():
-        arc = Arc(related, pin, "combinational", sense, when)
+    for (related, pin, when, sense, timing_type), edges in arcs.items():
+        arc = Arc(related, pin, timing_type, sense, when)
         if "rise" in edges:
             arc.cell_rise, arc.rise_transition = table(edges["rise"], 0), table(edges["rise"], 1)
         if "fall" in edges:
             arc.cell_fall, arc.fall_transition = table(edges["fall"], 0), table(edges["fall"], 1)
         cell.arcs.append(arc)
+    if spec.latch:
+        for kind in ("setup", "hold"):
+            tables = constraints.get(kind, {})
+            if set(tables) != {"rise", "fall"}:
+                raise CharError(f"{spec.name} {corner.name}: no {kind} table for both data edges")
+            grid = list(constraint.CONSTRAINT_SLEWS)
+            arc = Arc(spec.latch["enable"], spec.latch["data_in"], f"{kind}_falling")
+            arc.rise_constraint = Table(grid, grid, tables["rise"])
+            arc.fall_constraint = Table(grid, grid, tables["fall"])
+            cell.arcs.append(arc)
     for (related, pin), edges in power.items():
         entry = Power(related, pin)
         if "rise" in edges:
@@ -238,6 +260,8 @@ def characterise(names, corner_list, out, workers, stream=sys.stderr):
                 raise CharError(f"no cell {name} in libsentry.cells")
             netlist = ROOT / "build" / "extracted" / f"{name}.spice"
             jobs += jobs_for(CELLS[name], corner, netlist)
+    # the constraint searches are the longest jobs, so they start first
+    jobs.sort(key=lambda job: job.kind != "constraint")
     print(f"characterise: {len(jobs)} runs for {len(names)} cells at {len(corner_list)} corners, "
           f"{workers} workers", file=stream)
 

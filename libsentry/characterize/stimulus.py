@@ -1,8 +1,9 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from libsentry.characterize.spice import LOADS, MAX_STEP, SLEW_HIGH, SLEW_LOW, header, instance, pwl, ramp
 
 SIDE_TIME = 0.5     # ns, side inputs settle the stored state here
+LATE_TIME = 1.0     # ns, data moves here once a latch has closed
 EDGE_TIME = 2.0     # ns, the measured edge starts here
 SIDE_RAMP = 0.02    # ns, full swing of a side input
 
@@ -19,6 +20,8 @@ class ArcPlan:
     when: str
     start: dict              # input levels at time zero (0 or 1)
     side: dict               # side input levels set at SIDE_TIME, after the start levels
+    late: dict = field(default_factory=dict)    # levels set at LATE_TIME, after a latch closed
+    timing_type: str = "combinational"
 
     def events(self, slew):
         """Per input, (start, full-swing time, level) events, the first being the level at zero."""
@@ -27,6 +30,9 @@ class ArcPlan:
             events = [(0.0, 0.0, level)]
             if pin in self.side and self.side[pin] != level:
                 events.append((SIDE_TIME, SIDE_RAMP, self.side[pin]))
+                level = self.side[pin]
+            if pin in self.late and self.late[pin] != level:
+                events.append((LATE_TIME, SIDE_RAMP, self.late[pin]))
             if pin == self.related:
                 events.append((EDGE_TIME, ramp(slew), 1 if self.edge == "rise" else 0))
             result[pin] = events
@@ -54,6 +60,8 @@ def evaluate(expression, levels):
 def next_state(spec, vector, stored):
     """Output level after the inputs settle at vector, from the stored level."""
     output = spec.outputs[0]
+    if spec.latch:
+        return vector[spec.latch["data_in"]] if vector[spec.latch["enable"]] else stored
     if not spec.statetable:
         return evaluate(spec.function[output], vector)
     for row in spec.statetable:
@@ -90,7 +98,7 @@ def arc_plans(spec):
 
     Plans of one arc (same input edge, output edge and when) are run apart and the slowest is kept.
     """
-    if len(spec.outputs) != 1 or spec.kind not in ("combinational", "celement"):
+    if len(spec.outputs) != 1 or spec.kind not in ("combinational", "celement", "latch"):
         raise ValueError(f"{spec.name}: no arc plan for a {spec.kind} cell")
     output = spec.outputs[0]
     plans = []
@@ -113,16 +121,27 @@ def arc_plans(spec):
                         sides.append(side)
                 when = _condition(others, sides, 2 ** len(others))
                 sense = "positive_unate" if output_edge == edge else "negative_unate"
+                timing_type = "combinational"
+                if spec.latch:
+                    # the data arc needs the latch open and the enable arc is an edge arc, both without when
+                    when = ""
+                    if pin == spec.latch["enable"]:
+                        timing_type, sense = ("rising_edge" if edge == "rise" else "falling_edge"), "non_unate"
                 for side, stored, pre in found:
-                    plans.append(_plan(spec, pin, edge, output, output_edge, sense, when, pre, stored))
+                    plans.append(_plan(spec, pin, edge, output, output_edge, sense, when, pre, stored, timing_type))
     return plans
 
 
-def _plan(spec, pin, edge, output, output_edge, sense, when, pre, stored):
+def _plan(spec, pin, edge, output, output_edge, sense, when, pre, stored, timing_type="combinational"):
     # set the stored level first, then move to the side state before the edge
     start = _start(spec, pre, stored)
     moved = {name: level for name, level in pre.items() if start[name] != level}
-    return ArcPlan(pin, edge, output, output_edge, sense, when, start, moved)
+    late = {}
+    if spec.latch and moved.get(spec.latch["enable"]) == 0:
+        # close the latch before its data moves
+        late = {name: level for name, level in moved.items() if name != spec.latch["enable"]}
+        moved = {spec.latch["enable"]: 0}
+    return ArcPlan(pin, edge, output, output_edge, sense, when, start, moved, late, timing_type)
 
 
 def passive_plans(spec):
