@@ -13,7 +13,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gds lef extract lib verilog kit-char datasheet pytest signoff test qa qa-library qa-kit clean
+.PHONY: all gds lef extract lib verilog kit-char datasheet pytest signoff test qa qa-library qa-drawn qa-kit clean
 .SECONDEXPANSION:
 
 all: gds lef
@@ -33,7 +33,7 @@ extract: $(GDS)
 
 # Liberty from the extracted netlists; Verilog delays come from the committed typical Liberty
 lib: extract
-	$(PYTHON) -m libsentry.characterize --workers $(WORKERS) --out build
+	$(PYTHON) -m libsentry.characterize $(CELLS:%=--cell %) --workers $(WORKERS) --out build
 
 verilog: $(VERILOG)
 
@@ -51,6 +51,10 @@ qa: qa-library qa-kit
 
 qa-library: $(GDS) $(LEF)
 	$(PYTHON) -m libsentry qa $(GDS:%=--gds %) $(LEF:%=--lef %) --report build/qa/library
+
+# freshly drawn cells against the committed LEF, which holds even where the LEF writer refuses a cell
+qa-drawn: $(GDS)
+	$(PYTHON) -m libsentry qa $(GDS:%=--gds %) $(CELLS:%=--lef lef/%.lef) --report build/qa/drawn
 
 # the kit's own cells are known to break some template rules, so their run only reports
 qa-kit:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each row below is a fault that they showed with a failing case, the fix taken into the plan, and the test or run that covers it. Where that test does not exist yet, the row of signoff/pending that stands for it is named instead. Row R8.1 comes from a second reading of the plan and the specification, in which nothing was simulated.
+Before design work the plan was given to reviewers who had no part in it. Each row below is a fault that they showed with a failing case, the fix taken into the plan, and the test or run that covers it. Where that test does not exist yet, the row of signoff/pending that stands for it is named instead. Row R8.1 comes from a second reading of the plan and the specification, in which nothing was simulated.
 
 .. list-table::
    :header-rows: 1

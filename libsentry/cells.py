@@ -72,6 +72,27 @@ CELLS = {
         statetable=("L L : - : L", "H - : - : H", "L H : - : N"),
         storage={"x": "!Q"},
     ),
+    "sentry_pdfsr_1": CellSpec(
+        name="sentry_pdfsr_1",
+        ports=("Q", "D", "GATE"),
+        inputs=("D", "GATE"),
+        outputs=("Q",),
+        kind="latch",
+        function={"Q": "IQ"},
+        verilog=(
+            "  reg IQ;\n"
+            "\n"
+            "  // transparent while GATE is high\n"
+            "  always @(D or GATE)\n"
+            "    if (GATE)\n"
+            "      IQ = D;\n"
+            "\n"
+            "  assign Q = IQ;\n"
+        ),
+        latch={"enable": "GATE", "data_in": "D"},
+        storage={"n1": "Q", "n2": "Q", "n3": "!Q", "n3b": "Q", "n4": "!Q", "qi": "Q"},
+        nearest="sg13g2_dlhq_1",
+    ),
     "sg13g2_dlhq_1": CellSpec(
         name="sg13g2_dlhq_1",
         ports=("Q", "D", "GATE"),

@@ -185,7 +185,7 @@ def test_celement_states():
     assert whens == sorted(["!A&!B&!Q", "A&B&Q", "!A&B&!Q", "!A&B&Q", "A&!B&!Q", "A&!B&Q"])
 
 
-# cross-checks against the kit and by hand
+# cross-checks against the kit and a hand calculation
 
 def test_inv_1_against_the_kit_liberty(extracted, tmp_path):
     """cell_rise of sg13g2_inv_1 at slew 0.3294 ns and load 0.0648 pF, against the kit's typical table."""
