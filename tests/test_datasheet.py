@@ -50,8 +50,9 @@ def test_missing_result(tmp_path):
 
 
 def test_results_of_two_trees(tmp_path):
-    for spec in library_cells():
-        save_cell(cell(spec.name, [("A&!Y", 1.0)], "abc1234"), tmp_path / "tt" / f"{spec.name}.json")
+    names = {spec.name for spec in library_cells()} | {spec.nearest for spec in library_cells() if spec.nearest}
+    for name in names:
+        save_cell(cell(name, [("A&!Y", 1.0)], "abc1234"), tmp_path / "tt" / f"{name}.json")
     save_cell(cell("sg13g2_inv_1", [("A&!Y", 1.0)], "def5678"), tmp_path / "tt" / "sg13g2_inv_1.json")
     with pytest.raises(datasheet.DatasheetError, match="more than one tree"):
         datasheet.write(tmp_path / "out.md", tmp_path)
