@@ -1,6 +1,6 @@
 PYTHON ?= python3
 export PYTHON
-CELLS := sentry_schmitt_1 sentry_celem2_1 sentry_acelem2_1
+CELLS := sentry_schmitt_1 sentry_celem2_1 sentry_acelem2_1 sentry_pdfsr_1
 CONFIG := signoff/libsentry.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -13,7 +13,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gds lef extract lib verilog kit-char datasheet pytest signoff test qa qa-library qa-drawn qa-kit clean
+.PHONY: all gds lef extract lib verilog kit-char datasheet pytest signoff test qa qa-library qa-drawn qa-kit block clean
 .SECONDEXPANSION:
 
 all: gds lef
@@ -29,7 +29,7 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.v libsentry/views/lef.py
 	$(PYTHON) -m libsentry.views.lef --gds $< --cell $* --verilog cells/$*/$*.v --out $@
 
 extract: $(GDS)
-	signoff extract $(CONFIG) $(CELLS) sg13g2_inv_1
+	signoff extract $(CONFIG) $(CELLS) sg13g2_inv_1 sg13g2_dlhq_1
 
 # Liberty from the extracted netlists; Verilog delays come from the committed typical Liberty
 lib: extract
@@ -61,13 +61,26 @@ qa-kit:
 	$(PYTHON) -m libsentry qa --gds $(KIT)/gds/sg13g2_stdcell.gds --lef $(KIT)/lef/sg13g2_stdcell.lef \
 		--report-only --report build/qa/kit --markdown build/qa/kit/findings.md
 
+BLOCK_WORK := build/block
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/sentry_block/base
+BLOCK_LOGS := $(BLOCK_WORK)/logs/ihp-sg13g2/sentry_block/base
+
+# every run starts empty, so the netlist and the figures are from this run
+block: all
+	rm -rf $(BLOCK_WORK)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=block/config.mk WORK_HOME=$(BLOCK_WORK)
+	for stage in 3_5_place_dp 5_3_fillcell; do \
+		grep -H "double-height check:" $(BLOCK_LOGS)/$$stage.log || exit 1; \
+	done
+	test -s $(BLOCK_RESULTS)/6_final.gds -a -s $(BLOCK_RESULTS)/6_final.odb
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	signoff run $(CONFIG)
 
-test: all lib verilog qa pytest
+test: all lib verilog qa block pytest
 	signoff run $(CONFIG)
 
 clean:

@@ -41,7 +41,7 @@ Before design work the plan was given to reviewers who had no part in it. Each r
      - Under a layout fault signoff probes only labelled inner nets, so a drift bench on the unlabelled state node of the keeperless copy is void.
      - medium
      - Storage nodes are labelled as plain Metal1 text in the top cell and kept out of the LEF.
-     - X of sentry_celem2_1 is labelled (tests/test_layout.py, test_state_node_is_labelled_without_pin), and the LEF writer leaves it out (tests/test_lef.py). The fault entry is pending (brief:fault:celem2_keeper_removed).
+     - X of sentry_celem2_1 and sentry_acelem2_1, and N1, N2, N3, N3b, N4 and QI of sentry_pdfsr_1, are labelled (tests/test_layout.py, test_state_node_is_labelled_without_pin, for X), and the LEF writer leaves them out (tests/test_lef.py). The fault entry of the keeperless C-element is pending (brief:fault:celem2_keeper_removed).
    * - DR7
      - A Via1 landing on Metal1 track 1 or 8 lies 0.095 um from the rail, against 0.18 um in M1.b, so a pin reached only there passes the template deck and fails the kit's DRC.
      - medium

@@ -41,6 +41,12 @@ library (sentry_ss_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  lu_table_template (constraint_template_3x3) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.0186, 0.3294, 1.263");
+    index_2 ("0.0186, 0.3294, 1.263");
+  }
   power_lut_template (power_template_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
@@ -126,26 +132,26 @@ library (sentry_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.005878, 0.004712, 0.001334, -0.005215, -0.016783, -0.03658, -0.069876", \
-            "0.005503, 0.00491, 0.001544, -0.005029, -0.016632, -0.036462, -0.069779", \
-            "0.005766, 0.005449, 0.002057, -0.004577, -0.016244, -0.036127, -0.069482", \
-            "0.006608, 0.006859, 0.003388, -0.003405, -0.015239, -0.03526, -0.068713", \
-            "0.00836, 0.010043, 0.00647, -0.000658, -0.012889, -0.033251, -0.066957", \
-            "0.011785, 0.016591, 0.013292, 0.005681, -0.00742, -0.02864, -0.063018", \
-            "0.018005, 0.028237, 0.027282, 0.020141, 0.005693, -0.017546, -0.053762" \
+            "0.006062, 0.009932, 0.012639, 0.016649, 0.020143, 0.016829, -0.002469", \
+            "0.005687, 0.009963, 0.012702, 0.016744, 0.020287, 0.017025, -0.002253", \
+            "0.005955, 0.010422, 0.013187, 0.017252, 0.020824, 0.017572, -0.001736", \
+            "0.006808, 0.011719, 0.014536, 0.018647, 0.022258, 0.01899, -0.000427", \
+            "0.008571, 0.014555, 0.017485, 0.021697, 0.025392, 0.022085, 0.002431", \
+            "0.012005, 0.020065, 0.023317, 0.027791, 0.031728, 0.028431, 0.008347", \
+            "0.018232, 0.029828, 0.034168, 0.039502, 0.044237, 0.041325, 0.020642" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.002222, 0.005961, 0.008649, 0.013124, 0.020649, 0.033212, 0.054165", \
-            "0.00192, 0.006079, 0.008794, 0.013286, 0.020823, 0.033394, 0.054354", \
-            "0.002272, 0.006676, 0.009415, 0.013923, 0.021469, 0.034047, 0.055011", \
-            "0.003201, 0.008148, 0.010941, 0.015488, 0.023059, 0.035654, 0.056628", \
-            "0.005048, 0.01118, 0.014111, 0.018753, 0.02639, 0.039027, 0.060029", \
-            "0.008537, 0.016883, 0.020234, 0.025164, 0.032993, 0.045756, 0.066837", \
-            "0.014608, 0.026687, 0.031341, 0.037273, 0.045769, 0.058957, 0.080307" \
+            "0.00238, 0.006168, 0.008875, 0.013363, 0.020884, 0.033424, 0.054338", \
+            "0.002083, 0.006286, 0.00902, 0.013525, 0.021058, 0.033606, 0.054526", \
+            "0.002443, 0.006886, 0.009643, 0.014163, 0.021705, 0.03426, 0.055184", \
+            "0.003385, 0.008364, 0.011174, 0.015731, 0.023297, 0.035868, 0.056802", \
+            "0.005247, 0.011404, 0.014351, 0.019002, 0.026632, 0.039244, 0.060204", \
+            "0.008745, 0.01711, 0.020475, 0.025416, 0.03324, 0.045977, 0.067015", \
+            "0.014816, 0.026902, 0.031567, 0.037513, 0.046013, 0.05918, 0.080489" \
           );
         }
       }
@@ -331,26 +337,26 @@ library (sentry_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.005305, 0.005968, 0.006194, 0.006519, 0.007027, 0.00785, 0.009208", \
-            "0.005245, 0.005904, 0.00614, 0.006473, 0.006987, 0.007814, 0.009174", \
-            "0.005252, 0.00591, 0.006159, 0.006505, 0.007028, 0.007862, 0.009225", \
-            "0.005343, 0.00599, 0.006257, 0.006621, 0.007162, 0.008006, 0.009376", \
-            "0.005591, 0.00621, 0.00649, 0.006876, 0.00744, 0.008306, 0.009691", \
-            "0.006146, 0.006725, 0.007009, 0.007411, 0.008002, 0.008899, 0.010309", \
-            "0.007281, 0.007813, 0.0081, 0.008512, 0.009124, 0.010054, 0.011508" \
+            "0.005312, 0.005972, 0.006198, 0.006522, 0.00703, 0.007853, 0.009212", \
+            "0.005247, 0.005906, 0.006142, 0.006475, 0.00699, 0.007817, 0.009178", \
+            "0.005253, 0.005911, 0.006161, 0.006506, 0.00703, 0.007864, 0.009228", \
+            "0.005344, 0.005991, 0.006258, 0.006622, 0.007163, 0.008008, 0.00938", \
+            "0.005591, 0.006211, 0.00649, 0.006877, 0.007441, 0.008308, 0.009693", \
+            "0.006146, 0.006725, 0.007009, 0.007411, 0.008003, 0.008899, 0.010312", \
+            "0.007282, 0.007813, 0.008101, 0.008513, 0.009124, 0.010055, 0.011509" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.010226, 0.011926, 0.012728, 0.013961, 0.015951, 0.019213, 0.024609", \
-            "0.010296, 0.011978, 0.01278, 0.014013, 0.016001, 0.01926, 0.024652", \
-            "0.010471, 0.012154, 0.01297, 0.014213, 0.016208, 0.019472, 0.024867", \
-            "0.010991, 0.012692, 0.013533, 0.0148, 0.016815, 0.020091, 0.025494", \
-            "0.012115, 0.013879, 0.01477, 0.016091, 0.018152, 0.021464, 0.026892", \
-            "0.01436, 0.016242, 0.017196, 0.018605, 0.020773, 0.024188, 0.0297", \
-            "0.018588, 0.020706, 0.021756, 0.023285, 0.025609, 0.029223, 0.034963" \
+            "0.010264, 0.011951, 0.012749, 0.013977, 0.015963, 0.019222, 0.024615", \
+            "0.010307, 0.011987, 0.01279, 0.014021, 0.016008, 0.019265, 0.024657", \
+            "0.010478, 0.01216, 0.012976, 0.014219, 0.016214, 0.019477, 0.024871", \
+            "0.010995, 0.012696, 0.013538, 0.014805, 0.016819, 0.020095, 0.025497", \
+            "0.012118, 0.013883, 0.014773, 0.016094, 0.018156, 0.021467, 0.026895", \
+            "0.014362, 0.016244, 0.017199, 0.018608, 0.020776, 0.024191, 0.029703", \
+            "0.01859, 0.020708, 0.021759, 0.023288, 0.025612, 0.029226, 0.034965" \
           );
         }
       }
@@ -360,25 +366,25 @@ library (sentry_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.005995, 0.006715, 0.006927, 0.007234, 0.007724, 0.008535, 0.009881", \
-            "0.005953, 0.006665, 0.00691, 0.007238, 0.007737, 0.008545, 0.009887", \
-            "0.005946, 0.006639, 0.006906, 0.00726, 0.007778, 0.008597, 0.009944", \
-            "0.006024, 0.006682, 0.006965, 0.007346, 0.007894, 0.008734, 0.010093", \
-            "0.006267, 0.006878, 0.007164, 0.007563, 0.008141, 0.009016, 0.010398", \
-            "0.006858, 0.007421, 0.007704, 0.008108, 0.008706, 0.009613, 0.011034", \
-            "0.008125, 0.008628, 0.008914, 0.009324, 0.009937, 0.010871, 0.012334" \
+            "0.006007, 0.00672, 0.006931, 0.007237, 0.007728, 0.008538, 0.009885", \
+            "0.005959, 0.006669, 0.006913, 0.00724, 0.007739, 0.008548, 0.009891", \
+            "0.005948, 0.006641, 0.006908, 0.007262, 0.00778, 0.0086, 0.009948", \
+            "0.006024, 0.006683, 0.006966, 0.007347, 0.007895, 0.008737, 0.010096", \
+            "0.006267, 0.006878, 0.007164, 0.007563, 0.008142, 0.009016, 0.010401", \
+            "0.006858, 0.007421, 0.007704, 0.008108, 0.008706, 0.009613, 0.011035", \
+            "0.008125, 0.008628, 0.008914, 0.009324, 0.009937, 0.010871, 0.012333" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.010078, 0.01182, 0.01261, 0.01383, 0.015809, 0.019064, 0.024456", \
-            "0.01007, 0.011791, 0.012594, 0.013819, 0.015797, 0.019047, 0.024433", \
-            "0.010291, 0.011988, 0.012814, 0.014059, 0.01605, 0.019305, 0.024693", \
-            "0.011012, 0.012694, 0.013548, 0.014826, 0.016845, 0.020117, 0.025514", \
-            "0.012509, 0.014249, 0.015143, 0.016474, 0.018546, 0.021861, 0.027286", \
-            "0.015353, 0.017241, 0.018196, 0.01961, 0.021787, 0.025209, 0.03072", \
+            "0.010144, 0.011854, 0.012636, 0.013849, 0.015823, 0.019073, 0.024461", \
+            "0.010095, 0.011811, 0.012611, 0.013833, 0.015808, 0.019055, 0.024439", \
+            "0.0103, 0.011997, 0.012823, 0.014067, 0.016057, 0.019311, 0.024698", \
+            "0.011014, 0.012697, 0.013551, 0.014829, 0.016848, 0.02012, 0.025516", \
+            "0.01251, 0.014249, 0.015144, 0.016474, 0.018546, 0.021862, 0.027287", \
+            "0.015353, 0.017241, 0.018196, 0.01961, 0.021787, 0.025209, 0.030721", \
             "0.020593, 0.022797, 0.023869, 0.025417, 0.027759, 0.031387, 0.037133" \
           );
         }
@@ -534,26 +540,26 @@ library (sentry_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.005808, 0.006433, 0.006643, 0.006954, 0.007449, 0.008258, 0.009593", \
-            "0.005633, 0.006283, 0.006523, 0.006857, 0.007368, 0.008186, 0.009527", \
-            "0.005662, 0.00631, 0.006566, 0.006918, 0.007444, 0.008274, 0.009621", \
-            "0.005874, 0.00651, 0.006779, 0.00715, 0.007696, 0.008541, 0.0099", \
-            "0.00644, 0.007056, 0.007333, 0.00772, 0.008287, 0.009153, 0.010529", \
-            "0.007684, 0.008279, 0.008562, 0.00896, 0.009546, 0.010437, 0.011838", \
-            "0.010243, 0.010814, 0.011104, 0.011514, 0.012119, 0.013037, 0.014473" \
+            "0.005844, 0.00645, 0.006656, 0.006964, 0.007457, 0.008263, 0.009598", \
+            "0.005672, 0.006301, 0.006536, 0.006866, 0.007375, 0.008192, 0.009533", \
+            "0.005702, 0.006329, 0.00658, 0.006928, 0.007451, 0.008279, 0.009627", \
+            "0.005918, 0.006529, 0.006794, 0.00716, 0.007703, 0.008546, 0.009905", \
+            "0.00649, 0.007077, 0.007349, 0.007731, 0.008294, 0.009158, 0.010534", \
+            "0.007744, 0.008305, 0.00858, 0.008972, 0.009554, 0.010442, 0.011843", \
+            "0.010312, 0.010846, 0.011126, 0.011528, 0.012127, 0.013042, 0.014477" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.011124, 0.012855, 0.01365, 0.014872, 0.016849, 0.020095, 0.025473", \
-            "0.011087, 0.012801, 0.013605, 0.014835, 0.016816, 0.020065, 0.025445", \
-            "0.011231, 0.012939, 0.013758, 0.015, 0.016992, 0.020247, 0.025632", \
+            "0.011132, 0.012855, 0.01365, 0.014872, 0.016849, 0.020095, 0.025473", \
+            "0.011089, 0.012801, 0.013605, 0.014835, 0.016816, 0.020065, 0.025445", \
+            "0.011231, 0.012939, 0.013758, 0.015001, 0.016992, 0.020247, 0.025632", \
             "0.011732, 0.013453, 0.014297, 0.015565, 0.017577, 0.020847, 0.026241", \
             "0.012878, 0.014663, 0.015558, 0.01688, 0.01894, 0.022248, 0.027668", \
             "0.015257, 0.017158, 0.018116, 0.019526, 0.021692, 0.025101, 0.030602", \
-            "0.019801, 0.021926, 0.02298, 0.02451, 0.026829, 0.030432, 0.036152" \
+            "0.019801, 0.021927, 0.02298, 0.02451, 0.026829, 0.030432, 0.036152" \
           );
         }
       }
@@ -563,13 +569,13 @@ library (sentry_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.009954, 0.011659, 0.012453, 0.013675, 0.015651, 0.018897, 0.024277", \
-            "0.010035, 0.011732, 0.012541, 0.013775, 0.015759, 0.01901, 0.024391", \
-            "0.010306, 0.011987, 0.012816, 0.014069, 0.016068, 0.019328, 0.024716", \
+            "0.009959, 0.011659, 0.012453, 0.013674, 0.015651, 0.018897, 0.024277", \
+            "0.010037, 0.011732, 0.012541, 0.013775, 0.015759, 0.01901, 0.024391", \
+            "0.010307, 0.011987, 0.012816, 0.014069, 0.016068, 0.019328, 0.024716", \
             "0.011077, 0.012751, 0.013603, 0.014885, 0.016909, 0.020189, 0.02559", \
-            "0.012623, 0.014363, 0.015254, 0.016582, 0.018654, 0.021974, 0.027403", \
+            "0.012623, 0.014362, 0.015254, 0.016582, 0.018654, 0.021974, 0.027403", \
             "0.015501, 0.0174, 0.018355, 0.019767, 0.02194, 0.025358, 0.030869", \
-            "0.020772, 0.022994, 0.02407, 0.02562, 0.027959, 0.031582, 0.037319" \
+            "0.020771, 0.022994, 0.02407, 0.02562, 0.027959, 0.031582, 0.037319" \
           );
         }
       }
@@ -587,6 +593,275 @@ library (sentry_ss_1p08V_125C) {
       capacitance : 0.001749;
       rise_capacitance : 0.001305;
       fall_capacitance : 0.001749;
+    }
+  }
+  cell (sentry_pdfsr_1) {
+    area : 65.3184;
+    cell_leakage_power : 1990.65;
+    leakage_power () {
+      value : 2377.58;
+      when : "!D&!GATE&!Q";
+    }
+    leakage_power () {
+      value : 2171.93;
+      when : "!D&!GATE&Q";
+    }
+    leakage_power () {
+      value : 2210.41;
+      when : "!D&GATE&!Q";
+    }
+    leakage_power () {
+      value : 2241.08;
+      when : "D&!GATE&!Q";
+    }
+    leakage_power () {
+      value : 1521.87;
+      when : "D&!GATE&Q";
+    }
+    leakage_power () {
+      value : 1421.05;
+      when : "D&GATE&Q";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.837758, 0.940701, 1.00829, 1.11976, 1.30617, 1.61673, 2.13428", \
+            "0.858369, 0.961312, 1.02891, 1.14036, 1.32677, 1.63734, 2.15488", \
+            "0.889557, 0.992498, 1.0601, 1.17155, 1.35797, 1.66853, 2.18608", \
+            "0.958746, 1.06169, 1.12929, 1.24074, 1.42715, 1.73772, 2.25527", \
+            "1.1008, 1.20375, 1.27134, 1.3828, 1.56921, 1.87978, 2.39732", \
+            "1.35881, 1.46177, 1.52936, 1.64082, 1.82723, 2.13779, 2.65534", \
+            "1.76398, 1.86692, 1.93453, 2.04599, 2.2324, 2.54297, 3.06051" \
+          );
+        }
+        rise_transition (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.02988, 0.16064, 0.2565, 0.41568, 0.68242, 1.12712, 1.8683", \
+            "0.02988, 0.16066, 0.25655, 0.41567, 0.68242, 1.12712, 1.8683", \
+            "0.03007, 0.16064, 0.25656, 0.41569, 0.68243, 1.12712, 1.86831", \
+            "0.03006, 0.16063, 0.25656, 0.41569, 0.68242, 1.12712, 1.8683", \
+            "0.02995, 0.16066, 0.25654, 0.41571, 0.68243, 1.12713, 1.86831", \
+            "0.03, 0.16066, 0.25655, 0.4157, 0.68243, 1.12712, 1.86831", \
+            "0.03004, 0.16064, 0.25654, 0.41568, 0.68243, 1.12711, 1.8683" \
+          );
+        }
+        cell_fall (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.871533, 0.963334, 1.02097, 1.11577, 1.27422, 1.53815, 1.97793", \
+            "0.889277, 0.981075, 1.03871, 1.1335, 1.29196, 1.55589, 1.99567", \
+            "0.91888, 1.01068, 1.06831, 1.16311, 1.32157, 1.58549, 2.02527", \
+            "0.985395, 1.0772, 1.13483, 1.22963, 1.38809, 1.65201, 2.09179", \
+            "1.12217, 1.21396, 1.27159, 1.36639, 1.52485, 1.78877, 2.22856", \
+            "1.37479, 1.46659, 1.52422, 1.61902, 1.77748, 2.0414, 2.48118", \
+            "1.76061, 1.85245, 1.91009, 2.0049, 2.16335, 2.42728, 2.86706" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.02795, 0.13199, 0.20787, 0.33449, 0.54705, 0.90148, 1.49223", \
+            "0.02786, 0.13199, 0.2079, 0.33451, 0.54705, 0.90148, 1.49223", \
+            "0.02785, 0.13199, 0.2079, 0.33452, 0.54705, 0.90149, 1.49224", \
+            "0.02795, 0.13199, 0.20789, 0.33452, 0.54707, 0.90149, 1.49223", \
+            "0.02789, 0.132, 0.2079, 0.33452, 0.54707, 0.90148, 1.49223", \
+            "0.0279, 0.132, 0.2079, 0.33451, 0.54707, 0.90148, 1.49223", \
+            "0.02804, 0.13199, 0.20789, 0.33451, 0.54708, 0.90148, 1.49223" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.941739, 1.04469, 1.11228, 1.22374, 1.41015, 1.72072, 2.23826", \
+            "0.977601, 1.08055, 1.14814, 1.2596, 1.44601, 1.75658, 2.27412", \
+            "1.0138, 1.11674, 1.18433, 1.29579, 1.4822, 1.79277, 2.31031", \
+            "1.08045, 1.1834, 1.251, 1.36245, 1.54887, 1.85943, 2.37698", \
+            "1.18498, 1.28794, 1.35553, 1.46698, 1.6534, 1.96397, 2.48151", \
+            "1.33623, 1.43916, 1.50676, 1.61821, 1.80462, 2.11519, 2.63273", \
+            "1.54783, 1.65078, 1.71837, 1.82983, 2.01624, 2.32681, 2.84435" \
+          );
+        }
+        rise_transition (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.03001, 0.16062, 0.25648, 0.41567, 0.68242, 1.12712, 1.8683", \
+            "0.02989, 0.16062, 0.25649, 0.41567, 0.68242, 1.12712, 1.86831", \
+            "0.03001, 0.16064, 0.25648, 0.41567, 0.68242, 1.12712, 1.8683", \
+            "0.03003, 0.16066, 0.25653, 0.41566, 0.68243, 1.12712, 1.86831", \
+            "0.03003, 0.16066, 0.25655, 0.41566, 0.68243, 1.12712, 1.86831", \
+            "0.03001, 0.16064, 0.25656, 0.41569, 0.68242, 1.12713, 1.86831", \
+            "0.02985, 0.16061, 0.25647, 0.41567, 0.68242, 1.12712, 1.86831" \
+          );
+        }
+        cell_fall (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "1.01775, 1.10954, 1.16717, 1.26197, 1.42043, 1.68436, 2.12414", \
+            "1.05346, 1.14525, 1.20288, 1.29768, 1.45614, 1.72007, 2.15985", \
+            "1.08963, 1.18144, 1.23907, 1.33387, 1.49232, 1.75625, 2.19603", \
+            "1.15613, 1.24793, 1.30556, 1.40036, 1.55882, 1.82275, 2.26253", \
+            "1.25775, 1.34954, 1.40717, 1.50197, 1.66043, 1.92436, 2.36414", \
+            "1.40235, 1.49415, 1.55178, 1.64658, 1.80504, 2.06896, 2.50875", \
+            "1.5994, 1.6912, 1.74883, 1.84363, 2.00208, 2.26601, 2.70579" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0279, 0.13199, 0.20787, 0.33449, 0.54706, 0.90148, 1.49223", \
+            "0.02789, 0.13199, 0.20787, 0.3345, 0.54706, 0.90148, 1.49223", \
+            "0.02792, 0.13198, 0.20787, 0.3345, 0.54705, 0.90148, 1.49223", \
+            "0.0279, 0.13199, 0.20789, 0.33449, 0.54706, 0.90148, 1.49223", \
+            "0.02786, 0.132, 0.20789, 0.33452, 0.54706, 0.90148, 1.49223", \
+            "0.02794, 0.13198, 0.20789, 0.33452, 0.54706, 0.90149, 1.49223", \
+            "0.02785, 0.13199, 0.20788, 0.3345, 0.54705, 0.90148, 1.49223" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (power_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.017262, 0.017554, 0.017612, 0.01766, 0.017702, 0.017741, 0.017779", \
+            "0.016678, 0.016971, 0.017028, 0.017076, 0.017118, 0.017157, 0.017194", \
+            "0.01632, 0.016612, 0.016669, 0.016717, 0.016759, 0.016798, 0.016835", \
+            "0.015853, 0.016146, 0.016204, 0.016251, 0.016294, 0.016332, 0.01637", \
+            "0.015165, 0.015458, 0.015516, 0.015564, 0.015607, 0.015646, 0.015684", \
+            "0.015368, 0.015662, 0.015721, 0.01577, 0.015813, 0.015854, 0.015894", \
+            "0.016492, 0.016784, 0.016843, 0.016893, 0.016937, 0.016979, 0.017019" \
+          );
+        }
+        fall_power (power_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.037238, 0.03756, 0.037614, 0.037664, 0.037715, 0.037768, 0.037823", \
+            "0.036678, 0.036999, 0.037053, 0.037103, 0.037153, 0.037206, 0.037261", \
+            "0.036355, 0.036677, 0.03673, 0.03678, 0.036831, 0.036883, 0.036938", \
+            "0.035941, 0.036262, 0.036316, 0.036366, 0.036417, 0.036469, 0.036524", \
+            "0.035182, 0.035504, 0.035558, 0.035608, 0.035659, 0.035711, 0.035766", \
+            "0.035318, 0.03564, 0.035695, 0.035746, 0.035797, 0.03585, 0.035905", \
+            "0.036388, 0.036707, 0.036761, 0.036812, 0.036864, 0.036917, 0.036974" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "GATE";
+        rise_power (power_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.024201, 0.024496, 0.024554, 0.024604, 0.024647, 0.024686, 0.024725", \
+            "0.024036, 0.024332, 0.024391, 0.02444, 0.024484, 0.024524, 0.024562", \
+            "0.023944, 0.024241, 0.024299, 0.024349, 0.024393, 0.024433, 0.024472", \
+            "0.023825, 0.024122, 0.024182, 0.024231, 0.024276, 0.024316, 0.024356", \
+            "0.023713, 0.024011, 0.024071, 0.024121, 0.024166, 0.024207, 0.024247", \
+            "0.023789, 0.024086, 0.024145, 0.024196, 0.02424, 0.024282, 0.024322", \
+            "0.024382, 0.024674, 0.024732, 0.024782, 0.024825, 0.024866, 0.024907" \
+          );
+        }
+        fall_power (power_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.042945, 0.043271, 0.043327, 0.043379, 0.043431, 0.043485, 0.043542", \
+            "0.042766, 0.043093, 0.043149, 0.043202, 0.043255, 0.043309, 0.043366", \
+            "0.042694, 0.043021, 0.043078, 0.043131, 0.043184, 0.043239, 0.043296", \
+            "0.04277, 0.043099, 0.043156, 0.04321, 0.043264, 0.043319, 0.043377", \
+            "0.043052, 0.043382, 0.04344, 0.043494, 0.043549, 0.043605, 0.043663", \
+            "0.043674, 0.044003, 0.044061, 0.044116, 0.044171, 0.044228, 0.044287", \
+            "0.044917, 0.045241, 0.045297, 0.045349, 0.045404, 0.04546, 0.045519" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.014512;
+      rise_capacitance : 0.014512;
+      fall_capacitance : 0.014306;
+      timing () {
+        related_pin : "GATE";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.434375, 0.55, 0.954688", \
+            "0.301562, 0.415625, 0.828125", \
+            "0.18125, 0.254687, 0.661823" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.35625, 0.432813, 0.884619", \
+            "0.222119, 0.301807, 0.743994", \
+            "-0.073193, 0.018994, 0.497119" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.315625, -0.4125, -0.5", \
+            "-0.201563, -0.309375, -0.5", \
+            "-0.129688, -0.201563, -0.5" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.123438, -0.246875, -0.5", \
+            "0.034375, -0.103125, -0.5", \
+            "0.259375, 0.134375, -0.351147" \
+          );
+        }
+      }
+    }
+    pin (GATE) {
+      direction : "input";
+      clock : true;
+      max_transition : 2.5074;
+      capacitance : 0.00217;
+      rise_capacitance : 0.00217;
+      fall_capacitance : 0.002167;
+    }
+    latch (IQ,IQN) {
+      data_in : "D";
+      enable : "GATE";
     }
   }
 }

@@ -41,6 +41,12 @@ library (sentry_tt_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  lu_table_template (constraint_template_3x3) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.0186, 0.3294, 1.263");
+    index_2 ("0.0186, 0.3294, 1.263");
+  }
   power_lut_template (power_template_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
@@ -126,26 +132,26 @@ library (sentry_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.007324, 0.012046, 0.014781, 0.01896, 0.025642, 0.036492, 0.054371", \
-            "0.007228, 0.012585, 0.015404, 0.019641, 0.026361, 0.037235, 0.055129", \
-            "0.008105, 0.013918, 0.0168, 0.021081, 0.027828, 0.038716, 0.056618", \
-            "0.010073, 0.016933, 0.019941, 0.024308, 0.031107, 0.042024, 0.059941", \
-            "0.014074, 0.022958, 0.026284, 0.030865, 0.037793, 0.048778, 0.066731", \
-            "0.021386, 0.034027, 0.03841, 0.043712, 0.051059, 0.062262, 0.080319", \
-            "0.032924, 0.052634, 0.059774, 0.067689, 0.076753, 0.088873, 0.107363" \
+            "0.007457, 0.012586, 0.016081, 0.021853, 0.031367, 0.046313, 0.068821", \
+            "0.007366, 0.013093, 0.016653, 0.02247, 0.032016, 0.046991, 0.069529", \
+            "0.00825, 0.014408, 0.018025, 0.023883, 0.033459, 0.048457, 0.071012", \
+            "0.010228, 0.017394, 0.02112, 0.027062, 0.036701, 0.05175, 0.074339", \
+            "0.014243, 0.023355, 0.027353, 0.033495, 0.043286, 0.058451, 0.081124", \
+            "0.021577, 0.03431, 0.03923, 0.046009, 0.056245, 0.071739, 0.094645", \
+            "0.033139, 0.052807, 0.060195, 0.06924, 0.081077, 0.097678, 0.121344" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.002603, 0.007534, 0.010966, 0.016642, 0.026147, 0.041984, 0.068375", \
-            "0.002817, 0.008452, 0.011936, 0.017645, 0.027172, 0.043024, 0.069424", \
-            "0.003878, 0.010117, 0.013659, 0.019408, 0.02896, 0.044829, 0.071239", \
-            "0.006052, 0.013589, 0.017276, 0.023123, 0.032741, 0.04865, 0.075086", \
-            "0.010233, 0.020196, 0.024308, 0.030448, 0.040261, 0.056295, 0.082809", \
-            "0.017571, 0.031778, 0.037257, 0.044398, 0.054874, 0.071329, 0.098105", \
-            "0.02926, 0.050899, 0.05918, 0.069383, 0.082271, 0.100291, 0.128037" \
+            "0.002716, 0.007618, 0.011039, 0.016704, 0.026197, 0.042023, 0.068403", \
+            "0.002936, 0.008538, 0.012011, 0.017708, 0.027223, 0.043063, 0.069452", \
+            "0.004004, 0.010206, 0.013736, 0.019472, 0.029011, 0.044868, 0.071267", \
+            "0.006188, 0.013682, 0.017356, 0.023189, 0.032793, 0.04869, 0.075114", \
+            "0.010383, 0.020298, 0.024394, 0.030518, 0.040316, 0.056336, 0.082838", \
+            "0.017738, 0.03189, 0.037351, 0.044473, 0.054931, 0.071371, 0.098134", \
+            "0.029443, 0.051015, 0.059281, 0.069465, 0.082333, 0.100335, 0.128068" \
           );
         }
       }
@@ -331,26 +337,26 @@ library (sentry_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.006555, 0.00749, 0.007826, 0.008312, 0.009076, 0.010315, 0.012358", \
-            "0.00651, 0.007434, 0.007796, 0.008306, 0.009088, 0.010339, 0.012389", \
-            "0.006603, 0.007513, 0.007895, 0.008427, 0.009227, 0.010491, 0.012551", \
-            "0.006857, 0.007724, 0.008125, 0.008684, 0.009513, 0.010801, 0.012876", \
-            "0.007454, 0.008243, 0.008649, 0.00923, 0.010093, 0.011417, 0.013523", \
-            "0.008693, 0.009376, 0.009776, 0.010363, 0.011251, 0.012618, 0.014774", \
-            "0.011117, 0.011661, 0.012056, 0.012646, 0.013549, 0.014951, 0.017166" \
+            "0.00656, 0.007493, 0.007829, 0.008314, 0.009078, 0.010316, 0.012359", \
+            "0.00651, 0.007435, 0.007797, 0.008307, 0.00909, 0.010339, 0.012389", \
+            "0.006603, 0.007513, 0.007896, 0.008428, 0.009228, 0.010492, 0.01255", \
+            "0.006857, 0.007724, 0.008126, 0.008685, 0.009514, 0.010801, 0.012877", \
+            "0.007454, 0.008243, 0.00865, 0.009231, 0.010094, 0.011418, 0.013524", \
+            "0.008693, 0.009376, 0.009776, 0.010363, 0.011252, 0.012618, 0.014775", \
+            "0.011117, 0.011661, 0.012056, 0.012646, 0.013549, 0.01495, 0.017166" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.013192, 0.015639, 0.016813, 0.018617, 0.021526, 0.026293, 0.03418", \
-            "0.013498, 0.01593, 0.017122, 0.018938, 0.021854, 0.026624, 0.034511", \
-            "0.014097, 0.01653, 0.017748, 0.01959, 0.022526, 0.027309, 0.035204", \
-            "0.015404, 0.0179, 0.019174, 0.021073, 0.024058, 0.028878, 0.036797", \
-            "0.018033, 0.020643, 0.022001, 0.024014, 0.027125, 0.032053, 0.040054", \
-            "0.023003, 0.025852, 0.027321, 0.029485, 0.032802, 0.037986, 0.046247", \
-            "0.032129, 0.035431, 0.03709, 0.039488, 0.0431, 0.048669, 0.057435" \
+            "0.013218, 0.015659, 0.016831, 0.018631, 0.021537, 0.026301, 0.034185", \
+            "0.013502, 0.015935, 0.017126, 0.018942, 0.021859, 0.026628, 0.034515", \
+            "0.014099, 0.016533, 0.017751, 0.019593, 0.022529, 0.027312, 0.035207", \
+            "0.015405, 0.017902, 0.019175, 0.021075, 0.02406, 0.02888, 0.036799", \
+            "0.018034, 0.020644, 0.022002, 0.024015, 0.027126, 0.032055, 0.040056", \
+            "0.023003, 0.025853, 0.027322, 0.029486, 0.032803, 0.037987, 0.046248", \
+            "0.03213, 0.035431, 0.03709, 0.039489, 0.043101, 0.04867, 0.057436" \
           );
         }
       }
@@ -360,25 +366,25 @@ library (sentry_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.007495, 0.008513, 0.008832, 0.009294, 0.010033, 0.011252, 0.013281", \
-            "0.007434, 0.008409, 0.008792, 0.009308, 0.010078, 0.01131, 0.013341", \
-            "0.007506, 0.008439, 0.008844, 0.009395, 0.0102, 0.011454, 0.013497", \
-            "0.007754, 0.008608, 0.009021, 0.0096, 0.010445, 0.011739, 0.013808", \
-            "0.008381, 0.009136, 0.00954, 0.010125, 0.011001, 0.012339, 0.014453", \
-            "0.009755, 0.010386, 0.010776, 0.011356, 0.012244, 0.013616, 0.015782", \
-            "0.012485, 0.012962, 0.013343, 0.013922, 0.014816, 0.016217, 0.018435" \
+            "0.007504, 0.008518, 0.008836, 0.009297, 0.010035, 0.011254, 0.013281", \
+            "0.007437, 0.008411, 0.008794, 0.009309, 0.01008, 0.011311, 0.013342", \
+            "0.007507, 0.008439, 0.008845, 0.009395, 0.0102, 0.011455, 0.013497", \
+            "0.007754, 0.008608, 0.009021, 0.0096, 0.010445, 0.01174, 0.013809", \
+            "0.008381, 0.009136, 0.00954, 0.010125, 0.011, 0.012339, 0.014454", \
+            "0.009755, 0.010385, 0.010776, 0.011357, 0.012244, 0.013616, 0.015783", \
+            "0.012485, 0.012962, 0.013343, 0.013922, 0.014817, 0.016216, 0.018434" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.012965, 0.015465, 0.016623, 0.018409, 0.021304, 0.026061, 0.033942", \
-            "0.013239, 0.015689, 0.016887, 0.018701, 0.021608, 0.026368, 0.034246", \
-            "0.014069, 0.016476, 0.017709, 0.019561, 0.022498, 0.027276, 0.035163", \
-            "0.015863, 0.018307, 0.019585, 0.021496, 0.024493, 0.029316, 0.037232", \
+            "0.013022, 0.015496, 0.016648, 0.018427, 0.021317, 0.026069, 0.033947", \
+            "0.013246, 0.015696, 0.016895, 0.018708, 0.021614, 0.026373, 0.03425", \
+            "0.01407, 0.016478, 0.01771, 0.019562, 0.0225, 0.027278, 0.035164", \
+            "0.015863, 0.018307, 0.019585, 0.021497, 0.024493, 0.029316, 0.037233", \
             "0.019299, 0.021877, 0.023229, 0.025247, 0.028365, 0.033299, 0.0413", \
-            "0.025658, 0.028559, 0.030036, 0.032208, 0.035532, 0.040723, 0.04898", \
+            "0.025658, 0.028559, 0.030036, 0.032207, 0.035532, 0.040723, 0.04898", \
             "0.037327, 0.040851, 0.042575, 0.045035, 0.0487, 0.054306, 0.063089" \
           );
         }
@@ -534,13 +540,13 @@ library (sentry_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.007118, 0.007998, 0.008312, 0.008777, 0.009521, 0.010738, 0.012749", \
-            "0.006991, 0.007887, 0.008252, 0.008764, 0.009541, 0.010781, 0.012806", \
-            "0.007224, 0.008089, 0.008471, 0.009006, 0.009808, 0.011065, 0.013104", \
-            "0.007832, 0.008667, 0.009059, 0.009615, 0.010442, 0.011724, 0.013781", \
-            "0.00924, 0.010019, 0.010414, 0.010982, 0.011833, 0.013144, 0.015229", \
-            "0.012178, 0.012892, 0.013284, 0.013858, 0.014727, 0.016069, 0.018194", \
-            "0.018106, 0.018728, 0.01912, 0.019702, 0.020589, 0.021964, 0.024138" \
+            "0.007145, 0.008012, 0.008322, 0.008785, 0.009526, 0.01074, 0.012751", \
+            "0.00702, 0.007901, 0.008262, 0.008771, 0.009547, 0.010784, 0.012809", \
+            "0.007255, 0.008103, 0.008482, 0.009014, 0.009812, 0.011069, 0.013106", \
+            "0.007867, 0.008682, 0.009071, 0.009623, 0.010447, 0.011727, 0.013784", \
+            "0.009281, 0.010037, 0.010427, 0.010991, 0.011838, 0.013147, 0.015232", \
+            "0.01223, 0.012913, 0.013299, 0.013868, 0.014733, 0.016073, 0.018196", \
+            "0.01817, 0.018755, 0.019139, 0.019714, 0.020597, 0.021969, 0.02414" \
           );
         }
         fall_power (power_template_7x7) {
@@ -549,7 +555,7 @@ library (sentry_tt_1p20V_25C) {
           values ( \
             "0.014233, 0.01672, 0.017891, 0.019686, 0.022584, 0.027337, 0.035209", \
             "0.014415, 0.016879, 0.018074, 0.019891, 0.022805, 0.027569, 0.035447", \
-            "0.01499, 0.017452, 0.018675, 0.020518, 0.023453, 0.028232, 0.03612", \
+            "0.014991, 0.017452, 0.018675, 0.020518, 0.023453, 0.028232, 0.03612", \
             "0.016327, 0.018854, 0.020134, 0.022035, 0.025021, 0.029837, 0.03775", \
             "0.019122, 0.021763, 0.023127, 0.025143, 0.028251, 0.033173, 0.041166", \
             "0.024479, 0.027345, 0.02882, 0.030985, 0.034294, 0.039462, 0.047702", \
@@ -566,10 +572,10 @@ library (sentry_tt_1p20V_25C) {
             "0.012713, 0.015172, 0.016341, 0.018135, 0.021033, 0.025787, 0.033659", \
             "0.01316, 0.01559, 0.016797, 0.018625, 0.021548, 0.026317, 0.034199", \
             "0.014054, 0.016449, 0.017683, 0.019543, 0.022495, 0.027285, 0.035181", \
-            "0.015917, 0.018354, 0.019629, 0.02154, 0.024542, 0.029373, 0.037298", \
-            "0.019406, 0.021993, 0.023343, 0.025355, 0.028469, 0.033402, 0.041406", \
-            "0.025802, 0.028726, 0.030206, 0.032377, 0.035696, 0.040878, 0.049126", \
-            "0.037514, 0.041069, 0.0428, 0.045263, 0.048926, 0.054524, 0.063293" \
+            "0.015917, 0.018354, 0.019629, 0.02154, 0.024541, 0.029373, 0.037298", \
+            "0.019406, 0.021993, 0.023343, 0.025355, 0.028469, 0.033403, 0.041406", \
+            "0.025802, 0.028726, 0.030206, 0.032376, 0.035696, 0.040878, 0.049126", \
+            "0.037514, 0.041069, 0.0428, 0.045263, 0.048925, 0.054524, 0.063293" \
           );
         }
       }
@@ -587,6 +593,275 @@ library (sentry_tt_1p20V_25C) {
       capacitance : 0.001809;
       rise_capacitance : 0.001363;
       fall_capacitance : 0.001809;
+    }
+  }
+  cell (sentry_pdfsr_1) {
+    area : 65.3184;
+    cell_leakage_power : 382.518;
+    leakage_power () {
+      value : 413.623;
+      when : "!D&!GATE&!Q";
+    }
+    leakage_power () {
+      value : 468.542;
+      when : "!D&!GATE&Q";
+    }
+    leakage_power () {
+      value : 355.477;
+      when : "!D&GATE&!Q";
+    }
+    leakage_power () {
+      value : 412.625;
+      when : "D&!GATE&!Q";
+    }
+    leakage_power () {
+      value : 381.032;
+      when : "D&!GATE&Q";
+    }
+    leakage_power () {
+      value : 263.807;
+      when : "D&GATE&Q";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.515736, 0.581522, 0.624664, 0.695803, 0.814772, 1.01296, 1.34324", \
+            "0.540455, 0.606238, 0.649392, 0.720521, 0.839485, 1.03768, 1.36795", \
+            "0.572657, 0.638427, 0.681581, 0.752716, 0.871677, 1.06987, 1.40015", \
+            "0.63942, 0.705203, 0.748357, 0.819493, 0.938451, 1.13664, 1.46692", \
+            "0.765344, 0.831126, 0.874289, 0.945423, 1.06438, 1.26258, 1.59285", \
+            "0.962231, 1.02802, 1.07116, 1.1423, 1.26127, 1.45946, 1.78973", \
+            "1.25222, 1.31802, 1.36119, 1.43233, 1.55129, 1.74949, 2.07976" \
+          );
+        }
+        rise_transition (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.01933, 0.10352, 0.16549, 0.26848, 0.44106, 0.72878, 1.20833", \
+            "0.01933, 0.10353, 0.16554, 0.2685, 0.44105, 0.72877, 1.20832", \
+            "0.01904, 0.10349, 0.16555, 0.26851, 0.44105, 0.72878, 1.20833", \
+            "0.01934, 0.10352, 0.16555, 0.26851, 0.44108, 0.72877, 1.20833", \
+            "0.0192, 0.10352, 0.16555, 0.26851, 0.44106, 0.72877, 1.20832", \
+            "0.01936, 0.10352, 0.16553, 0.2685, 0.44108, 0.72877, 1.20832", \
+            "0.01921, 0.10352, 0.16556, 0.26851, 0.44104, 0.72878, 1.20832" \
+          );
+        }
+        cell_fall (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.540879, 0.596787, 0.631309, 0.68801, 0.782754, 0.940548, 1.20346", \
+            "0.563, 0.618878, 0.653397, 0.710107, 0.804849, 0.96264, 1.22556", \
+            "0.59352, 0.64941, 0.683929, 0.740636, 0.835377, 0.993169, 1.25609", \
+            "0.657526, 0.71341, 0.747929, 0.804637, 0.899379, 1.05717, 1.32009", \
+            "0.781968, 0.837852, 0.872371, 0.92908, 1.02382, 1.18161, 1.44453", \
+            "0.972945, 1.02887, 1.0634, 1.1201, 1.21484, 1.37264, 1.63555", \
+            "1.24456, 1.30052, 1.33504, 1.39175, 1.4865, 1.64429, 1.90721" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.01759, 0.07997, 0.12556, 0.20173, 0.32987, 0.54354, 0.89971", \
+            "0.01753, 0.07996, 0.12556, 0.20181, 0.32989, 0.54355, 0.89971", \
+            "0.01749, 0.07992, 0.12554, 0.20181, 0.32991, 0.54355, 0.8997", \
+            "0.01752, 0.07994, 0.12555, 0.20181, 0.3299, 0.54355, 0.89971", \
+            "0.01752, 0.07994, 0.12556, 0.20181, 0.32991, 0.54357, 0.8997", \
+            "0.01764, 0.07998, 0.12557, 0.20179, 0.3299, 0.54356, 0.89971", \
+            "0.01755, 0.07997, 0.12556, 0.2018, 0.32989, 0.54358, 0.89971" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.581417, 0.647203, 0.690351, 0.761487, 0.880456, 1.07865, 1.40892", \
+            "0.616255, 0.682043, 0.725189, 0.796325, 0.915294, 1.11349, 1.44376", \
+            "0.648234, 0.714003, 0.75714, 0.82828, 0.947248, 1.14544, 1.47572", \
+            "0.698839, 0.764616, 0.807763, 0.878894, 0.997861, 1.19605, 1.52633", \
+            "0.772091, 0.837859, 0.881008, 0.95214, 1.07111, 1.2693, 1.59957", \
+            "0.874206, 0.939983, 0.983136, 1.05427, 1.17324, 1.37144, 1.70171", \
+            "1.01406, 1.07983, 1.12296, 1.19411, 1.31307, 1.51127, 1.84154" \
+          );
+        }
+        rise_transition (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.01927, 0.10353, 0.16546, 0.26845, 0.44104, 0.72877, 1.20832", \
+            "0.01929, 0.10353, 0.16551, 0.26845, 0.44104, 0.72877, 1.20832", \
+            "0.01909, 0.10349, 0.16551, 0.26846, 0.44105, 0.72877, 1.20833", \
+            "0.0193, 0.10352, 0.16553, 0.26843, 0.44105, 0.72877, 1.20832", \
+            "0.01905, 0.10348, 0.16555, 0.2685, 0.44105, 0.72877, 1.20833", \
+            "0.01912, 0.10351, 0.1655, 0.26845, 0.44104, 0.72877, 1.20832", \
+            "0.01918, 0.1035, 0.16551, 0.26846, 0.44105, 0.72877, 1.20832" \
+          );
+        }
+        cell_fall (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.632217, 0.688111, 0.722635, 0.779345, 0.874086, 1.03188, 1.29479", \
+            "0.666941, 0.722839, 0.757364, 0.814072, 0.908813, 1.06661, 1.32952", \
+            "0.698809, 0.754702, 0.789222, 0.845927, 0.940669, 1.09846, 1.36138", \
+            "0.748027, 0.803917, 0.838436, 0.895142, 0.989883, 1.14768, 1.41059", \
+            "0.818101, 0.873999, 0.908518, 0.965223, 1.05996, 1.21776, 1.48067", \
+            "0.913679, 0.969582, 1.00411, 1.06081, 1.15555, 1.31335, 1.57626", \
+            "1.0401, 1.096, 1.13052, 1.18723, 1.28197, 1.43976, 1.70268" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.01752, 0.07997, 0.12556, 0.20179, 0.32989, 0.54355, 0.89971", \
+            "0.01751, 0.07998, 0.12557, 0.20177, 0.32987, 0.54354, 0.8997", \
+            "0.01746, 0.07992, 0.12554, 0.20179, 0.32989, 0.54356, 0.89971", \
+            "0.01749, 0.07991, 0.12555, 0.2018, 0.3299, 0.54355, 0.8997", \
+            "0.01744, 0.07994, 0.12554, 0.2018, 0.3299, 0.54355, 0.8997", \
+            "0.01754, 0.07997, 0.12557, 0.20179, 0.32989, 0.54354, 0.89971", \
+            "0.01754, 0.07996, 0.12555, 0.20179, 0.32989, 0.54356, 0.89971" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (power_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.021371, 0.021731, 0.0218, 0.021856, 0.0219, 0.02194, 0.021978", \
+            "0.020359, 0.020717, 0.020787, 0.020842, 0.020886, 0.020925, 0.020962", \
+            "0.019833, 0.020191, 0.02026, 0.020315, 0.020359, 0.020398, 0.020435", \
+            "0.019005, 0.019364, 0.019434, 0.019489, 0.019533, 0.019572, 0.019609", \
+            "0.01908, 0.019438, 0.019507, 0.019563, 0.019608, 0.019647, 0.019684", \
+            "0.020336, 0.020695, 0.020766, 0.020823, 0.02087, 0.020911, 0.020949", \
+            "0.023252, 0.023607, 0.023676, 0.02373, 0.023775, 0.023813, 0.023849" \
+          );
+        }
+        fall_power (power_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.046673, 0.04707, 0.04713, 0.047181, 0.04723, 0.04728, 0.047331", \
+            "0.045732, 0.046125, 0.046184, 0.046235, 0.046283, 0.046332, 0.046383", \
+            "0.045264, 0.045662, 0.045721, 0.045772, 0.045821, 0.04587, 0.045921", \
+            "0.044393, 0.044783, 0.044841, 0.044892, 0.044941, 0.044989, 0.04504", \
+            "0.044358, 0.044747, 0.044806, 0.044857, 0.044905, 0.044954, 0.045004", \
+            "0.04562, 0.046007, 0.046067, 0.046119, 0.046169, 0.046218, 0.046269", \
+            "0.048597, 0.048979, 0.049036, 0.049084, 0.049128, 0.049173, 0.049219" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "GATE";
+        rise_power (power_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.029967, 0.030329, 0.030398, 0.030454, 0.030501, 0.03054, 0.030578", \
+            "0.029712, 0.030074, 0.030144, 0.0302, 0.030246, 0.030286, 0.030325", \
+            "0.029607, 0.029967, 0.030037, 0.030093, 0.030139, 0.03018, 0.030218", \
+            "0.0295, 0.029863, 0.029933, 0.02999, 0.030035, 0.030077, 0.030115", \
+            "0.02962, 0.029986, 0.030056, 0.030113, 0.030159, 0.030199, 0.030238", \
+            "0.030362, 0.030726, 0.030795, 0.030852, 0.030898, 0.030938, 0.030977", \
+            "0.032572, 0.032932, 0.033001, 0.033056, 0.033101, 0.033142, 0.03318" \
+          );
+        }
+        fall_power (power_template_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.053849, 0.054245, 0.054306, 0.054358, 0.054408, 0.054459, 0.05451", \
+            "0.053604, 0.054002, 0.054062, 0.054115, 0.054165, 0.054216, 0.054268", \
+            "0.053667, 0.05407, 0.054131, 0.054184, 0.054235, 0.054286, 0.054338", \
+            "0.053975, 0.054371, 0.054432, 0.054485, 0.054536, 0.054588, 0.05464", \
+            "0.054666, 0.05507, 0.055131, 0.055185, 0.055237, 0.055289, 0.055342", \
+            "0.056147, 0.056539, 0.0566, 0.056653, 0.056705, 0.056757, 0.05681", \
+            "0.059184, 0.059582, 0.059642, 0.059694, 0.059745, 0.059796, 0.059849" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.015687;
+      rise_capacitance : 0.015679;
+      fall_capacitance : 0.015687;
+      timing () {
+        related_pin : "GATE";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.25625, 0.373437, 0.717187", \
+            "0.146875, 0.264062, 0.61875", \
+            "0.096875, 0.18125, 0.532813" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.160938, 0.239063, 0.676562", \
+            "0.028125, 0.132812, 0.564062", \
+            "-0.135938, -0.004688, 0.4125" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.179688, -0.290625, -0.5", \
+            "-0.1, -0.215625, -0.5", \
+            "-0.067187, -0.154687, -0.5" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.075, -0.204688, -0.5", \
+            "0.054688, -0.0875, -0.479687", \
+            "0.203125, 0.064063, -0.34447" \
+          );
+        }
+      }
+    }
+    pin (GATE) {
+      direction : "input";
+      clock : true;
+      max_transition : 2.5074;
+      capacitance : 0.00224;
+      rise_capacitance : 0.00224;
+      fall_capacitance : 0.002235;
+    }
+    latch (IQ,IQN) {
+      data_in : "D";
+      enable : "GATE";
     }
   }
 }

@@ -7,7 +7,7 @@ from libsentry import ROOT
 from libsentry import template as templates
 from libsentry.layout import Cell, LayoutError
 
-CELLS = ["sentry_schmitt_1", "sentry_celem2_1", "sentry_acelem2_1"]
+CELLS = ["sentry_schmitt_1", "sentry_celem2_1", "sentry_acelem2_1", "sentry_pdfsr_1"]
 
 
 def build(name):
@@ -138,13 +138,13 @@ def test_cell_builds_on_the_row(name, tmp_path):
     cell = build(name)
     t = templates.default()
     assert cell.width / 0.48 == pytest.approx(round(cell.width / 0.48))
-    assert cell.height == t.height("single")
+    kind = t.kind_of(cell.height)
     labels = texts(cell)
     assert cell.pins
     for pin in cell.pins:
         x, y = labels[pin]
         assert x in t.metal2_tracks(cell.width)
-        assert y in t.metal1_tracks("single")
+        assert y in t.metal1_tracks(kind)
     path = cell.write(tmp_path / f"{name}.gds")
     layout = db.Layout()
     layout.read(str(path))
@@ -156,3 +156,12 @@ def test_state_node_is_labelled_without_pin():
     assert "X" in texts(cell)
     assert "X" not in cell.pins
     assert set(cell.pins) == {"A", "B", "Q"}
+
+
+def test_latch_storage_nodes_are_labelled_without_pins():
+    cell = build("sentry_pdfsr_1")
+    labels = texts(cell)
+    for node in ("N1", "N2", "N3", "N3b", "N4", "QI"):
+        assert node in labels and node not in cell.pins
+    assert set(cell.pins) == {"D", "GATE", "Q"}
+    assert cell.height == templates.default().height("double")

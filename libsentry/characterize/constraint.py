@@ -7,7 +7,9 @@ from libsentry.characterize.spice import LOADS, CharError, header, instance, pwl
 CONSTRAINT_SLEWS = [0.0186, 0.3294, 1.263]
 
 CLOSE_TIME = 2.6        # ns, 50 % point of the closing enable edge
-AFTER = 1.5             # ns simulated after it
+# ns simulated after it; near its hold boundary sentry_pdfsr_1 at ss flipped 3 ns after the
+# enable closed, which a 1.5 ns window missed
+AFTER = 8.0
 # ns; on sg13g2_dlhq_1 at 0.3294 ns slews, 20 ps against 5 ps moved setup by 0.3 ps and hold by 1.9 ps
 MAX_STEP = 0.02
 PUSH_OUT = 1.1          # setup: data to output delay at most this times the early-data delay
@@ -136,10 +138,9 @@ def search(evaluate, guess=None):
 
     evaluate returns None for an outright failure. The bracket starts WINDOW either side of
     the guess (the neighbouring point's result, else zero) and doubles its step outwards
-    until one end fails and the other passes. It then steps by false position with the
-    Illinois weight while that shrinks the bracket at least by half, and by halves
-    otherwise: the hold boundary of a latch is a step, where only halving helps. Returns
-    the offset and the number of evaluations.
+    until one end fails and the other passes, and is then halved. The hold boundary of a
+    latch is a step, where false position only crawls. Returns the offset and the number
+    of evaluations.
     """
     runs = 0
 
@@ -152,48 +153,30 @@ def search(evaluate, guess=None):
 
     centre = 0.0 if guess is None else guess
     step = WINDOW
-    high = min(centre + step, LATEST)
-    value_high = value_at(high)
-    while _fails(value_high):
+    low, high = None, min(centre + step, LATEST)
+
+    # widen upwards until the late end passes
+    while _fails(value_at(high)):
         if high >= LATEST:
             raise CharError(f"the cell fails even with the data edge {LATEST} ns away")
         step *= 2
-        low, value_low = high, value_high
-        high = min(high + step, LATEST)
-        value_high = value_at(high)
-    if "low" not in locals():
+        low, high = high, min(high + step, LATEST)
+
+    # then downwards until the early end fails
+    if low is None:
         low = max(centre - WINDOW, EARLIEST)
-        value_low = value_at(low)
-        while not _fails(value_low):
+        while not _fails(value_at(low)):
             if low <= EARLIEST:
                 return low, runs
             step *= 2
-            high, value_high = low, value_low
-            low = max(low - step, EARLIEST)
-            value_low = value_at(low)
+            high, low = low, max(low - step, EARLIEST)
 
-    kept = None
-    previous = 2 * (high - low)
     while high - low > TOLERANCE:
-        width = high - low
-        if value_low is None or width > previous / 2:
-            point = (low + high) / 2
+        point = (low + high) / 2
+        if _fails(value_at(point)):
+            low = point
         else:
-            point = high - value_high * width / (value_high - value_low)
-            point = min(max(point, low + width / 20), high - width / 20)
-        previous = width
-
-        value = value_at(point)
-        if _fails(value):
-            low, value_low = point, value
-            if kept == "low" and value_high is not None:
-                value_high /= 2
-            kept = "low"
-        else:
-            high, value_high = point, value
-            if kept == "high" and value_low is not None:
-                value_low /= 2
-            kept = "high"
+            high = point
     return high, runs
 
 

@@ -90,10 +90,18 @@ def run(deck, folder, name):
     process.returncode = os.waitstatus_to_exitcode(status)
     seconds = usage.ru_utime + usage.ru_stime
     output = log.read_text(errors="replace")
-    check_log(output, path)
-    if process.returncode != 0:
-        reason = f"stopped after {RUN_TIMEOUT} s" if process.returncode < 0 else f"exit {process.returncode}"
-        raise CharError(f"ngspice failed on {path} ({reason}), see {log.name}")
+    try:
+        check_log(output, path)
+        if process.returncode != 0:
+            reason = f"stopped after {RUN_TIMEOUT} s" if process.returncode < 0 else f"exit {process.returncode}"
+            raise CharError(f"ngspice failed on {path} ({reason}), see {log.name}")
+    except CharError as error:
+        # keep the failed deck, since the folder's next run overwrites the usual names
+        kept = folder / f"{name}.failed.sp"
+        path.replace(kept)
+        log.replace(folder / f"{name}.failed.log")
+        title = deck.splitlines()[0].lstrip("* ")
+        raise CharError(f"{title}: {error} (kept as {kept})") from None
     return output, seconds
 
 

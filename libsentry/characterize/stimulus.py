@@ -192,8 +192,9 @@ def _supplies():
 
 
 def settle(load):
-    """Time after the input ramp for the output to finish, generous for the weakest output."""
-    return 0.5 + 40.0 * load
+    """Time after the input ramp for the output to finish: the slowest cell's own delay at ss
+    (sentry_pdfsr_1, about 2 ns) and the weakest output's charging of the load."""
+    return 3.0 + 40.0 * load
 
 
 def arc_deck(spec, plan, slew, corner, netlist):

@@ -1,0 +1,51 @@
+export DESIGN_NAME = sentry_block
+export PLATFORM = ihp-sg13g2
+
+SENTRY_CELLS = sentry_schmitt_1 sentry_celem2_1 sentry_acelem2_1 sentry_pdfsr_1
+
+# design
+export VERILOG_FILES = block/sentry_block.v $(foreach cell,$(SENTRY_CELLS),cells/$(cell)/$(cell).v)
+export SDC_FILE = block/constraint.sdc
+export SYNTH_BLACKBOXES = $(SENTRY_CELLS)
+
+# library views
+export ADDITIONAL_LEFS = lef/sentry_sites.lef $(SENTRY_CELLS:%=build/lef/%.lef)
+export ADDITIONAL_GDS = $(SENTRY_CELLS:%=build/gds/%.gds)
+
+# Yosys cannot read the statetable cells (read_liberty -wb and abc both stop at
+# function "IQ"). ORFS runs Yosys in sub-makes for the two goals below, which
+# leave the Liberty out and read the cells as blackboxes from their Verilog
+# models. Every OpenROAD step gets the Liberty.
+ifeq ($(filter do-yosys do-yosys-canonicalize,$(MAKECMDGOALS)),)
+export ADDITIONAL_TYP_LIBS = lib/sentry_tt_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = lib/sentry_ss_1p08V_125C.lib
+endif
+
+# the resizer must not pick library cells of its own accord
+export DONT_USE_CELLS = $(SENTRY_CELLS)
+
+# the double-height latch takes rows of its own site
+export ADDITIONAL_SITES = DoubleHeightSite
+
+# floorplan, core origin on the Metal1 and Metal2 track grid
+export DIE_AREA = 0 0 96.0 98.28
+export CORE_AREA = 19.2 18.9 76.8 79.38
+export MAKE_TRACKS = block/make_tracks.tcl
+export PLACE_DENSITY = 0.60
+
+# Port buffers would sit in front of the Schmitt inverters and take the slow
+# input edges without hysteresis.
+export DONT_BUFFER_PORTS = 1
+
+# decap cells break M1.b of the kit's deck
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# placement checks
+export POST_DETAIL_PLACE_TCL = block/check_double_height.tcl
+export POST_FILLCELL_TCL = block/check_double_height.tcl
+
+# repeatable runs
+export OR_SEED = 1
+ifeq ($(NUM_CORES),)
+export NUM_CORES := $(shell nproc)
+endif

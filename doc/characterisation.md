@@ -12,9 +12,14 @@ The characteriser (`python -m libsentry.characterize`, `make lib`) simulates the
 | time step | at most 5 ps; against 0.5 ps this moved the delays of sentry_celem2_1 by at most 0.15 ps |
 | internal energy | charge drawn from VDD from the input edge until the output has settled, times VDD, less leakage over that window and less the load's C VDD^2 when the output rises |
 | input capacitance | charge drawn from the input source over its edge, divided by VDD, at input slew 0.0966 ns and load 0.001 pF, the greater over the arcs of that edge |
-| leakage | supply current at the operating point of each input vector and stored state; nodesets on the output and on the stored node pick the state of a bistable cell |
+| leakage | supply current at the operating point of each input vector and stored state; nodesets on the output and on the stored nodes pick the state of a bistable cell |
+| setup (latch) | least time from the data edge to the closing enable edge at which the data to output delay stays within 1.1 times its value for early data and the output takes the new level |
+| hold (latch) | least time from the closing enable edge to the data edge at which the output moves by at most 10 % of VDD within 8 ns |
+| constraint grid | 3 by 3, enable and data slew 0.0186, 0.3294 and 1.263 ns, output load 0.001 pF |
 
-A C-element arc moves one input while the other inputs already hold the new level, so each arc carries its side state as a Liberty when condition (for example A to Q rising when B). A 20 ns transient hold did not settle the stack node of sentry_celem2_1 with unequal inputs and read 2043 pW where the operating point gives 157 pW, which is why leakage comes from operating points.
+Arcs follow from each cell's next-state function (libsentry/cells.py): every input edge that moves the output, from every side state and stored level that allows it. Where one arc can be reached from several side states (A rising on sentry_acelem2_1 with B low or high), each is simulated and the slowest is kept point by point. A C-element arc carries its side state as a Liberty when condition (A to Q rising when B). An input edge that never moves the output (B rising on sentry_acelem2_1, GATE falling on a latch) gets a run of its own for its pin capacitance.
+
+Setup and hold are found by a bracketed search on the offset between the data edge and the enable edge, to within 2 ps. The first bracket is 50 ps either side of the result of the neighbouring table point and widens by doubling until one end fails and the other passes, and the bracket is then halved. The hold boundary of a latch is a step (sg13g2_dlhq_1 at tt moves its output by 100 % at an offset of -92 ps and by 4 % at -90 ps), so false position only crawled there and was dropped. About ten runs are needed for each table point. Near its hold boundary sentry_pdfsr_1 at ss resolves its mutually fed C-elements slowly and its output flipped 3 ns after the enable closed, which is why every constraint run lasts 8 ns past the edge. The method was first tried on sg13g2_dlhq_1, whose table values lie within 5 % of the kit's own at the fastest slews (setup 98.8 ps against 102.7 ps, hold -90.3 ps against -95.4 ps), and signoff's arcs check, run on that kit cell in a scratch configuration of kind models, found the cell working at each setup and hold value and disturbed 30 % short of it. A 20 ns transient hold did not settle the stack node of sentry_celem2_1 with unequal inputs and read 2043 pW where the operating point gives 157 pW, which is why leakage comes from operating points.
 
 ## Cross-checks
 
