@@ -30,8 +30,8 @@ Before design work the plan was given to reviewers who had no part in it. Each r
    * - DR4
      - The ihp-sg13g2 platform ignores ADDITIONAL_LIBS, so Yosys does not know the library's cells and synthesis stops.
      - medium
-     - The block gives the library's Liberty in ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS.
-     - Pending (libsentry:routed) until the block runs.
+     - The block gives the library's Liberty in ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS. When the block was built, the platform's `read_liberty -wb` stopped at the C-elements' statetable ("Can't resolve wire name IQ"), so block/config.mk keeps the Liberty out of the two Yosys goals and reads the cells as blackboxes from their Verilog models, while every OpenROAD step reads the Liberty.
+     - tests/test_block.py reads the synthesised netlist and fails when a library cell was mapped away or has fewer than two instances, and signoff's routed check finds every cell used as drawn (doc/block.md).
    * - DR5
      - Verilog built from fresh Liberty can differ from the committed file by one token although the Liberty agrees within its tolerance.
      - medium

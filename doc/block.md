@@ -10,7 +10,7 @@ Even stages are sentry_celem2_1. Odd stages are sentry_acelem2_1 with the AND of
 
 req_in, ack_in and reset each pass a sentry_schmitt_1 first. Its inversion is used directly for ack_in (stage 7 wants !ack_in) and for reset (reset_b), and an sg13g2_inv_1 restores the sense of req_in. Port buffers are turned off (DONT_BUFFER_PORTS) because a kit buffer in front of a Schmitt inverter would take the slow edge without hysteresis.
 
-The register is four latches, transparent while gate is high. They are sg13g2_dlhq_1 until sentry_pdfsr_1 is in the library, because both cells have the ports D, GATE and Q.
+The register is four sentry_pdfsr_1 latches, transparent while gate is high. They are double-height cells, and ORFS gives them rows of DoubleHeightSite (ADDITIONAL_SITES), on even rows of the core with VSS outside.
 
 | port | direction | function |
 |---|---|---|
@@ -41,52 +41,41 @@ block/constraint.sdc clocks gate at 5 ns, with 1 ns of input delay on d and 1 ns
 
 The library LEF and GDS come from build/lef and build/gds, the sites from lef/sentry_sites.lef and the Liberty from lib/ through ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS. Yosys cannot read the project's Liberty, because `read_liberty -wb` and abc both stop at the statetable function "IQ" of the C-elements. The Yosys steps of ORFS (the make goals do-yosys and do-yosys-canonicalize) therefore leave the Liberty out and read the cells as blackboxes from their Verilog models (SYNTH_BLACKBOXES), and every OpenROAD step reads the Liberty. The library cells are also on DONT_USE_CELLS, so the resizer never adds or swaps them.
 
-The die is 96.0 by 98.28 um and the core runs from (19.2, 18.9) to (76.8, 79.38), 16 rows of CoreSite. The core origin lies on the Metal1 and Metal2 track grid, so the pin access points of the cells (Metal1 tracks y = 0.42 k and Metal2 tracks x = 0.48 k from the cell origin) lie on the router's tracks in every row and orientation. The core is larger than the logic needs because the platform's power grid refused a core 48 um wide (PDN-0185, which asks for 40 um of TopMetal1 straps after a 13.6 um offset), and the height was made alike for the TopMetal2 straps. The fill cells are sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells break M1.b. OR_SEED is 1 and NUM_CORES comes from nproc. Runs on 8 and on 2 cores gave the same database at every stage.
+The die is 96.0 by 98.28 um and the core runs from (19.2, 18.9) to (76.8, 79.38), 16 rows of CoreSite, and ORFS adds 8 rows of DoubleHeightSite over them for the latches. The core origin lies on the Metal1 and Metal2 track grid, so the pin access points of the cells (Metal1 tracks y = 0.42 k and Metal2 tracks x = 0.48 k from the cell origin) lie on the router's tracks in every row and orientation. The core is larger than the logic needs because the platform's power grid refused a core 48 um wide (PDN-0185, which asks for 40 um of TopMetal1 straps after a 13.6 um offset), and the height was made alike for the TopMetal2 straps. The fill cells are sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells break M1.b. OR_SEED is 1 and NUM_CORES comes from nproc. Runs on 8 and on 2 cores gave the same database at every stage.
 
 The double-height check runs after detailed placement and again after fill insertion (POST_DETAIL_PLACE_TCL and POST_FILLCELL_TCL). A double-height instance must start on an even row counted from the core's bottom, the row there must be R0, and its orientation must be R0, MY, MX or R180, which all keep VSS on both outer rails. The check prints the number of instances it checked and stops the flow on any misplaced instance. `make block` fails when the check's line is missing from either log.
 
-## Adding sentry_pdfsr_1
-
-Once the cell, its Verilog model and its Liberty are in the library, three lines of block/config.mk change the register to sentry_pdfsr_1:
-
-    SENTRY_CELLS = sentry_schmitt_1 sentry_celem2_1 sentry_acelem2_1 sentry_pdfsr_1
-    export VERILOG_DEFINES = -D SENTRY_PDFSR
-    export ADDITIONAL_SITES = DoubleHeightSite
-
-The first line replaces the present SENTRY_CELLS line, and the other two are added. The same sequence was run with a stand-in sentry_pdfsr_1 that was never committed (Metal1 rails and pins only, with the Liberty of sg13g2_dlhq_1). ORFS added 8 rows of DoubleHeightSite, the four latches were placed on even rows, the check counted 4 instances and 0 misplaced, and the route and the kit's DRC were clean.
-
 ## Results
 
-The figures are from one `make block` run on a clean clone of main at 0b69a8d with block/ added, on this machine (nproc 8). The time is the wall time of the ORFS run, and the stages themselves took 14 s of it. The same run restricted to two cores (taskset, NUM_CORES = 2) took 66 s.
+The figures are from one `make block` run on the tree of commit 7022a77, on this machine (nproc 8). The flow's stages took 27 s of wall time.
 
 | figure | value |
 |---|---|
 | core area | 3483.6 um2 |
-| instance area, without fill | 566.1 um2 |
-| utilisation | 16.3% |
+| instance area, without fill | 704.0 um2 |
+| utilisation | 20.2% |
 | instances, without fill | 52 |
-| fill cells | 815 |
-| wire length | 767 um (503 um Metal2, 264 um Metal3) |
-| vias | 231 |
+| fill cells | 776 |
+| wire length | 799 um |
+| vias | 224 |
 | detailed route violations | 0, after two iterations |
 | antenna violations | 0 |
-| setup and hold violations | 0, gate period at least 2.18 ns |
-| kit DRC, maximum rule set without density | 0 errors |
-| signoff [routed] | pass, every cell used as drawn, LVS 330 devices match, no DRC violation |
-| ORFS time | 63 s |
+| setup and hold violations | 0 |
+| double-height check | 4 instances of 1 master checked, 0 misplaced, after placement and after fill |
+| signoff [routed] | pass, every cell used as drawn, LVS and KLayout DRC clean |
 
 | cell | instances |
 |---|---|
 | sentry_schmitt_1 | 3 |
 | sentry_celem2_1 | 4 |
 | sentry_acelem2_1 | 4 |
+| sentry_pdfsr_1 | 4 |
 | sg13g2_and2_1 | 20 |
 | sg13g2_inv_1 | 8 |
 | sg13g2_or2_1 | 4 |
-| sg13g2_dlhq_1 | 4 |
 | sg13g2_buf_2 (clock tree) | 3 |
 | sg13g2_buf_1 (reset_b fanout) | 2 |
-| sg13g2_fill_2 | 793 |
-| sg13g2_fill_1 | 22 |
+| sg13g2_fill_2 | 756 |
+| sg13g2_fill_1 | 20 |
 
-The kit's DRC was run as `run_drc.py --path=6_final.gds --no_density --mp=8` on the final GDS as written, whose pins are on datatype 2 with labels on datatype 25. Density is not checked, and ORFS's own `make lvs` is not used.
+The platform's power grid refused cores of 33.6 and 48 um width (PDN-0185, its TopMetal1 straps need 40 um after a 13.6 um offset), so the core is 57.6 by 60.48 um and sparsely used. ORFS's own `make lvs` is not used, and neither density nor the block's timing is judged by `signoff run`.
