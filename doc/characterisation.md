@@ -33,17 +33,21 @@ Delays, transitions, pin capacitance, leakage and energy are also simulated agai
 
 ## Run time
 
-Both runs characterise the two library cells at tt and ss on this machine, from the same extracted netlists, and wrote identical Liberty files.
+All runs characterise on this machine from the same extracted netlists, and runs of the same tree wrote identical Liberty files.
 
-| run | workers | runs | CPU time (s) | wall time (s) |
-|---|---|---|---|---|
-| 8 cores, `make lib` at commit 88a24f8 | 8 | 100 | 199 | 27 |
-| restricted to 2 cores, `taskset -c 0,1`, with the characteriser of commit 817dee4 | 2 | 100 | 206 | 104 |
+| run | cells | workers | runs | CPU time (s) | wall time (s) |
+|---|---|---|---|---|---|
+| `make lib` at commit 1662524, 8 cores | the four library cells | 8 | 246 | 1592 | 208 |
+| `make kit-char` at commit 1662524, 8 cores | sg13g2_inv_1, sg13g2_dlhq_1 | 8 | 110 | 645 | about 90 |
+| restricted to 2 cores, `taskset -c 0,1`, with the characteriser of commit 817dee4 | sentry_schmitt_1, sentry_celem2_1 | 2 | 100 | 206 | 104 |
 
 | cell | runs at one corner | CPU time at tt (s) | CPU time at ss (s) |
 |---|---|---|---|
-| sentry_schmitt_1 | 16 | 28.7 | 27.1 |
-| sentry_celem2_1 | 34 | 74.3 | 75.7 |
-| sg13g2_inv_1 | 16 | 13 | 13 |
+| sentry_schmitt_1 | 16 | 32.0 | 27.3 |
+| sentry_celem2_1 | 34 | 90.7 | 78.0 |
+| sentry_acelem2_1 | 34 | 75.8 | 75.2 |
+| sentry_pdfsr_1 | 376 | 617.3 | 595.6 |
+| sg13g2_inv_1 | 16 | 14.5 | 15.1 |
+| sg13g2_dlhq_1 | 356 to 371 | 316.2 | 299.1 |
 
-A two-input cell with four arcs costs about 75 CPU-s a corner. The other combinational and C-element cells of the plan (sentry_acelem2_1, sentry_celem3_1, sentry_celem2r_1, sentry_handshake_1, sentry_mutex_1) have up to six arcs, which projects to about 110 CPU-s a corner each, or about 1,100 CPU-s for them at two corners. The latches need setup and hold runs as well, which are not written yet, so their cost is not measured. The library at two corners stays within the budget of about 2,500 CPU-s as long as each latch needs less than about 350 CPU-s a corner.
+Almost all of a latch's time goes into the four setup and hold tables, about ten runs a table point. The five single-height cells still to come have up to six arcs, which projects to about 120 CPU-s a corner each, and sentry_hlrlatch_1 is a latch of about the size of sentry_pdfsr_1. The nine cells at two corners then project to about 1,592 + 5 x 240 + 1,200, or about 4,000 CPU-s, above the budget of about 2,500 CPU-s. That figure stands in signoff/pending until the constraint searches are made cheaper (a coarser time step away from the edges, or fewer runs a point).
