@@ -18,8 +18,10 @@ The double-height latch is 7.56 um high on the DoubleHeightSite of lef/sentry_si
     make          builds every cell (build/gds) and its LEF (build/lef)
     make lib      characterises the cells at tt and ss into build/lib (committed as lib/)
     make verilog  writes the Verilog models with delays from the committed typical Liberty
+    make block    places and routes block/ with ORFS on ihp-sg13g2 into build/block
+    make datasheet  characterises the library and its nearest kit cells and writes doc/datasheet.md
     make qa       runs the template deck on the library, where it must find nothing, and on sg13g2_stdcell
-    make test     builds, extracts with signoff, characterises, runs the template deck and pytest, and ends with signoff run
+    make test     builds, extracts with signoff, characterises, runs the template deck, the block and pytest, and ends with signoff run
 
 `make test` is the test command, and .ci/run calls it after it has installed the Python package in build/venv.
 
@@ -33,7 +35,7 @@ It exits with 1 on any finding (0 with --report-only) and with 2 when the deck c
 
 ## Tools
 
-The flow needs the SG13G2 PDK under $PDK_ROOT, KLayout with its Python module (the Python named by $PYTHON_EXE), Magic, Netgen, ngspice and `signoff`. `signoff` is the sign-off command of the machine. `make test` ends with `signoff run signoff/libsentry.toml`, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
+The flow needs the SG13G2 PDK under $PDK_ROOT, KLayout with its Python module (the Python named by $PYTHON_EXE), Magic, Netgen, ngspice, Yosys, OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME, Icarus Verilog, OpenSTA and `signoff`. `signoff` is the sign-off command of the machine. `make test` ends with `signoff run signoff/libsentry.toml`, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
 ## Layout
 
@@ -46,6 +48,7 @@ The flow needs the SG13G2 PDK under $PDK_ROOT, KLayout with its Python module (t
 | lef/ | committed LEF, and the DoubleHeightSite declaration |
 | lib/ | committed Liberty at tt and ss |
 | benches/ | ngspice benches |
+| block/ | routed block that uses every cell, with its ORFS configuration |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | pytest tests |
 | doc/ | design review and run records |
