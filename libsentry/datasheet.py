@@ -2,7 +2,6 @@ import argparse
 import sys
 from pathlib import Path
 
-from libsentry import ROOT
 from libsentry.cells import library_cells
 from libsentry.characterize.model import load_cell
 from libsentry.characterize.spice import LOADS, SLEWS

@@ -4,6 +4,8 @@ import sys
 
 from libsentry.cells import CELLS, library_cells
 from libsentry.characterize import run
+from libsentry.characterize.liberty import library_name, write_liberty
+from libsentry.characterize.model import Library
 from libsentry.characterize.spice import CharError
 
 
@@ -26,8 +28,6 @@ def main(argv=None):
         corners = run.corners(names=arguments.corner)
         results = run.characterise(names, corners, arguments.out, max(1, arguments.workers))
         if not arguments.kit:
-            from libsentry.characterize.liberty import write_liberty, library_name
-            from libsentry.characterize.model import Library
             for corner in corners:
                 cells = [results[(name, corner.name)] for name in names if not CELLS[name].kit]
                 if cells:
