@@ -49,6 +49,57 @@ Near the balance point the delay grows as -tau ln(offset). tau is the negative s
 
 The run is void, and no figure is printed, when ngspice fails or its waveform is incomplete, when the netlist lacks a net N1 or N2, when the earlier request does not win at either end of the first bracket, when a run of the sweep grants the later request or ends without one grant at each rail, and when the fit has fewer than five points, a delay that does not grow as the offset shrinks, or a point that strays more than 0.1 tau from the line.
 
+## Hand-over bench
+
+The [[bench]] mutex_handover of signoff/libsentry.toml runs `python -m libsentry.handover` at tt and ss on the netlists of `signoff extract` for sentry_mutex_1 and sg13g2_nor2b_1. The cell is driven as in block/sentry_block.v. Each request is the output Y of a sg13g2_nor2b_1 claim gate with B_N tied to VDD, so the request rises when the gate's input A falls. A is driven by a ramp with 60 ps edges from rail to rail. Each grant drives the B_N input of one more sg13g2_nor2b_1, whose A is tied to VSS, and a capacitor to VSS. Every run is one ngspice thread with a transient step of at most 2 ps.
+
+In a run the first request's edge on A starts at 0.2 ns and the second request's at 10.2 ns. The first request is released at 11.2 ns, which hands the grant over, and the run ends at 23.2 ns. These gaps are set by 300 fF at ss. In the ss run below, a grant carrying 300 fF reached 0.9 VDD 7.6 ns after the edge on A, both at the first request and in the hand-over. The mirror order raises R2 first and releases it. Six pairs of loads, each in both orders, make 12 runs at each corner. The falling grant is that of the released request.
+
+| falling grant | rising grant |
+|---|---|
+| 1 fF | 1 fF |
+| 20 fF | 1 fF |
+| 65 fF | 1 fF |
+| 300 fF | 1 fF |
+| 300 fF | 300 fF |
+| 1 fF | 300 fF |
+
+The figures are taken from the start of the release edge on A to the end of the run. min(G1, G2) is formed at every time point of the waveform and is linear between them.
+
+| figure | definition |
+|---|---|
+| mutex_handover_both_granted | runs in which min(G1, G2) is above VDD/2 at a time point after the release |
+| mutex_handover_peak_pct | highest min(G1, G2) after the release over every run, in % of VDD |
+| mutex_handover_overlap_ps | longest time of one run in which G1 and G2 are both above VDD/2 |
+| mutex_handover_ps | longest time from the released request (the claim gate's output) at VDD/2 to the rising grant at VDD/2 |
+| mutex_handover_runs | runs, 12 |
+
+The row mutex_handover_exclusion allows no run with both grants above VDD/2. The bench also prints every run's order, loads, peak, overlap and hand-over time, and writes that table to handover.txt in its run folder.
+
+The run is void, and no figure is printed, when a netlist is missing or holds no sentry_mutex_1 or sg13g2_nor2b_1 with the expected ports, when ngspice fails or its waveform is incomplete, when the first grant is not above 0.9 VDD or the other not below 0.1 VDD as the second request rises or as the first is released, and when at the end the released grant is not below 0.1 VDD or the other not above 0.9 VDD.
+
+The cell at commit e087bdd fails the row at both corners, in the same six runs. `signoff sim signoff/libsentry.toml mutex_handover --corner tt` and `--corner ss` at that commit, on the extracted netlists, gave the values below. The two orders agreed within 0.1 mV and 0.1 ps, so each pair of loads has one row.
+
+| falling, rising load | peak, tt | overlap, tt | hand-over, tt | peak, ss | overlap, ss | hand-over, ss |
+|---|---|---|---|---|---|---|
+| 1 fF, 1 fF | 69.1 mV | 0 | 158.0 ps | 64.8 mV | 0 | 254.3 ps |
+| 20 fF, 1 fF | 681.8 mV | 24.2 ps | 156.4 ps | 632.0 mV | 46.2 ps | 251.9 ps |
+| 65 fF, 1 fF | 968.9 mV | 219.3 ps | 155.9 ps | 882.1 mV | 374.8 ps | 251.3 ps |
+| 300 fF, 1 fF | 1126.2 mV | 1202.5 ps | 155.8 ps | 1002.0 mV | 1974.4 ps | 250.5 ps |
+| 300 fF, 300 fF | 520.0 mV | 0 | 2204.1 ps | 479.1 mV | 0 | 3477.0 ps |
+| 1 fF, 300 fF | 11.0 mV | 0 | 2205.7 ps | 9.6 mV | 0 | 3480.1 ps |
+
+| figure | tt | ss | limit |
+|---|---|---|---|
+| mutex_handover_both_granted | 6 | 6 | at most 0 |
+| mutex_handover_peak_pct | 93.85 | 92.78 | |
+| mutex_handover_overlap_ps | 1202.5 | 1974.4 | |
+| mutex_handover_ps | 2205.7 | 3480.1 | |
+
+A corner takes about 2 minutes of one core (114 s at tt and 135 s at ss in these runs). The rising grant is charged from the released side's NAND output through its filter pmos, and the falling grant is discharged by its filter nmos alone, so a heavy falling grant is still high when a light rising grant has passed VDD/2.
+
+tests/test_handover.py runs tests/cases/mutex/no_interlock.spice, a copy of the schematic at commit 64dddba, at tt with 65 fF on the falling grant and 1 fF on the rising one, and requires both grants above VDD/2. This case is kept once the cell is mended, to show that the bench still finds the fault. In the same deck, meas statements of ngspice take min(G1, G2) as (v(g1) + v(g2) - |v(g1) - v(g2)|) / 2 and measure its peak, the time between its crossings of VDD/2 and the hand-over time. The bench's figures must agree with them within 1 mV and 0.5 ps. At commit e087bdd the run gave 971.7 mV, 218.8 ps and 164.3 ps. The judging of a run and the figures are tested on made-up waveforms: min(G1, G2) at 0.499 and 0.501 of VDD, unequal peaks, overlaps and hand-over times in both orders of the runs, a first grant that has not settled before the release, a hand-over that does not complete, a missing netlist, a netlist without sg13g2_nor2b_1 and tests/cases/mutex/garbled.spice.
+
 ## Results
 
 The figures come from `signoff run signoff/libsentry.toml --only spec -j 2` at commit 05d3069, on the extracted netlist. Both rows of the specification were met. The check as a whole failed only because signoff/pending still holds the two rows of the mutex.
