@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was given to reviewers who had no part in it. Each row below is a fault that they showed with a failing case, the fix taken into the plan, and the test or run that covers it. Where that test does not exist yet, the row of signoff/pending that stands for it is named instead. Row R8.1 comes from a second reading of the plan and the specification, in which nothing was simulated. Rows CR1 to CR5 come from the review of the changes made after the first four cells had been measured (a hardened latch, a resized Schmitt inverter, area goals, a timed block, a new Liberty form and a Makefile that makes its own Python environment). Rows M1 to M8 are faults that the measurement of the first four cells on a clean clone of commit ac88a7f found in the driver, the template deck, the characteriser and the checks, with the repair made and the test that covers it. Rows W1 to W8 are faults that the rebuilt block met in the tools, the flow and its own design, with the way round them and its test.
+Before design work the plan was given to reviewers who had no part in it. Each row below is a fault that they showed with a failing case, the fix taken into the plan, and the test or run that covers it. Where that test does not exist yet, the row of signoff/pending that stands for it is named instead. Row R8.1 comes from a second reading of the plan and the specification, in which nothing was simulated. Rows CR1 to CR5 come from the review of the changes made after the first four cells had been measured (a hardened latch, a resized Schmitt inverter, area goals, a timed block, a new Liberty form and a Makefile that makes its own Python environment). Rows M1 to M8 are faults that the measurement of the first four cells on a clean clone of commit ac88a7f found in the driver, the template deck, the characteriser and the checks, with the repair made and the test that covers it. Rows W1 to W9 are faults that the rebuilt block met in the tools, the flow and its own design, with the way round them and its test.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,8 @@ Before design work the plan was given to reviewers who had no part in it. Each r
      - medium
      - Every input port must have a constrained path as well as every input pin of a library cell.
      - tests/test_blocktiming.py, test_removed_input_delay_is_caught.
+   * - W9
+     - A hand-over held both grants above VDD/2 when the falling grant carried more load (217 ps at 65 fF against 1 fF, tt).
+     - high
+     - Each grant is the NOR of its inverted filter output and the other grant.
+     - Spec row mutex_handover_exclusion.

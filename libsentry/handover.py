@@ -17,8 +17,7 @@ GATE_PORTS = ("y", "a", "b_n", "vdd", "vss")
 # (falling grant, rising grant), fF
 LOADS = ((1, 1), (20, 1), (65, 1), (300, 1), (300, 300), (1, 300))
 
-# timeline, s; at ss the present cell takes 7.6 ns to raise a grant into 300 fF to 0.9 VDD, both at the first
-# request and in the hand-over
+# timeline, s; a grant into 300 fF at ss must reach 0.9 VDD in each gap, or the run is void
 EDGE = 60e-12
 FIRST = 0.2e-9
 SECOND = FIRST + 10e-9

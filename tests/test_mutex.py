@@ -261,18 +261,22 @@ def linear_tau(setup, level, frequency=1e8):
     return -capacitance / conductance * 1e12, capacitance, conductance
 
 
-def test_tau_against_the_linearised_pair(extracted, tmp_path):
+def test_tau_against_the_linearised_pair(extracted, tmp_path, monkeypatch):
     setup = from_corner(TT, extracted, tmp_path)
     level = metastable_point(setup)
     expected, capacitance, conductance = linear_tau(setup, level)
 
+    # the extracted layout balances some femtoseconds off zero, so the sweep is centred on the
+    # bench's own balance point, found to a tenth of the smallest offset
+    monkeypatch.setattr(mutex, "RESOLUTION", 1e-16)
     runs = []
+    centre = mutex.balance(setup, runs)
     window = (1e-15, 1e-13)
-    found = mutex.sweep(setup, 0.0, runs, offsets=tuple(10 ** (-13 - k / 2) for k in range(5)))
+    found = mutex.sweep(setup, centre, runs, offsets=tuple(10 ** (-13 - k / 2) for k in range(5)))
     taus = [mutex.fit(points, window) for points in found.values()]
     for tau in taus:
         assert tau == pytest.approx(expected, rel=0.2)
-    nearest = min(runs, key=lambda result: abs(result.skew))
+    nearest = min(runs, key=lambda result: abs(result.skew - centre))
     assert nearest.metastable_mv == pytest.approx(1000 * level, abs=30)
     assert 0.3 < level < 0.9
     assert 1e-15 < capacitance < 1e-13

@@ -14,7 +14,7 @@ libsentry is an add-on rule kit and a small cell library for the standard-cell r
 | sentry_pdfsr_1 | PDFSR latch, transparent while GATE is high, with three mutually fed C-elements without keeper, a clock buffer for each transmission gate and a C-element driving Q | double | drawn |
 | sentry_hlrlatch_1 | HLR latch, transparent while GATE is high, with two latches feeding a C-element with weak keeper and a clock buffer for each latch | double | drawn |
 | sentry_handshake_1 | two-phase handshake stage, a C-element with weak keeper of REQ_IN and the inverse of ACK_OUT, so REQ_OUT takes REQ_IN when REQ_IN and ACK_OUT differ | single | drawn |
-| sentry_mutex_1 | Seitz mutex, cross-coupled NAND gates with a metastability filter, so G1 and G2 are never high together | single | drawn |
+| sentry_mutex_1 | Seitz mutex, cross-coupled NAND gates with a metastability filter and a NOR pair that interlocks the grants, so G1 and G2 are never above VDD/2 together for any load from 1 fF to 0.3 pF on either grant | single | drawn |
 
 The double-height latches are 7.56 um high on the DoubleHeightSite of lef/sentry_sites.lef, with VSS on both outer rails and VDD in the middle. Each sits on an even row of a block whose row 0 is R0, in any orientation that keeps VSS outside.
 

@@ -64,7 +64,7 @@ The token arbiter has the same cells under the names token_claim_gate*i*, token_
 
 A requester raises its request with its word, and the mutex grants it when the other grant is low. The grant passes to the pipeline only once the other requester's acknowledge has fallen, so that the pipeline's request falls between two requesters, as the four-phase protocol needs. The pipeline takes the word and acknowledges, and the C-element ack_join raises the requester's acknowledge. The requester then withdraws its request, the mutex releases the grant and the pipeline's request falls. The requester's acknowledge falls only once the pipeline's acknowledge has fallen too, and only then can the other requester's grant, which the mutex may have handed over at once, pass to the pipeline. Without the pass gates a grant handed over in this way would keep the pipeline's request high, and the pipeline would take one word for two requests (tests/faults/arbiter_unguarded.patch, see Testbench).
 
-The multiplexer is selected by pass1, not by grant1, so that each grant of the mutex drives a single gate input. In a hand-over both grants switch from the same edge of the mutex's cross-coupled pair, so the grant that falls must not carry the heavier load. With grant1 on the three multiplexers as well, its fall from R1 took 0.170 ns against 0.158 ns for the rise of grant2 in the tt SDF of the source netlist, and the testbench reported overlapping grants in hand-overs.
+The multiplexer is selected by pass1, not by grant1, so that each grant of the mutex drives a single gate input. In the cell the grant that rises in a hand-over waits for the other to fall (doc/mutex.md), but its Liberty arc is taken with the other grant unloaded, and the Verilog model raises it after that arc's delay alone. Alike grant loads keep the testbench's overlap check true to the cell.
 
 A request never falls before its acknowledge has risen, and its acknowledge needs the grant, so the mutex never sees a request withdrawn while it is still deciding.
 

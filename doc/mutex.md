@@ -1,33 +1,51 @@
 # Mutual-exclusion element sentry_mutex_1
 
-sentry_mutex_1 is the mutual-exclusion element of Seitz. Two cross-coupled NAND gates form an SR latch whose outputs N1 and N2 are the inverted grants, and a metastability filter drives the grants from them. A request that arrives alone is granted, and its grant stays high until the request falls, whatever the other request does. Requests that arrive together leave the latch metastable, with N1 and N2 near the same level, and the filter holds both grants low until the latch has resolved.
+sentry_mutex_1 is the mutual-exclusion element of Seitz, with an interlocked output stage. Two cross-coupled NAND gates form an SR latch whose outputs N1 and N2 are the inverted grants, and a metastability filter turns them into the filter outputs F1 and F2. A NOR pair then drives the grants, each grant held low while the other is high. A request that arrives alone is granted, and its grant stays high until the request falls, whatever the other request does. Requests that arrive together leave the latch metastable, with N1 and N2 near the same level, and the filter holds both grants low until the latch has resolved. In a hand-over (both requests high, the granted one falls) the new grant rises only once the old one has fallen below the NOR threshold.
 
 | port | direction | function |
 |---|---|---|
 | R1, R2 | input | requests, active high |
-| G1, G2 | output | grants, G1 high only while R1 is high, and never together with G2 |
+| G1, G2 | output | grants, G1 high only while R1 is high, and never above VDD/2 together with G2 for any load from 1 fF to 0.3 pF on either grant |
 | VDD, VSS | supply | |
 
 The node names N1 and N2 are labelled as plain Metal1 text in the layout, so that a bench can probe them in an extracted or faulted netlist. They are no pins and stay out of the LEF.
 
 ## Circuit
 
-N1 = !(R1 & N2) and N2 = !(R2 & N1). In each NAND the request gates the nmos device at VSS and the other NAND output gates the one at the output. G1 is driven by an inverter whose input is N1 and whose pmos source is N2, not VDD, and G2 by the mirror image. While the latch is metastable N1 and N2 lie within a threshold of each other, so both filter pmos devices are off and both filter nmos devices hold the grants low. Once the latch has resolved, the winning side has its NAND output low and the other one high, and only then does its pmos pass the high level of the other NAND output to the grant.
+N1 = !(R1 & N2) and N2 = !(R2 & N1). In each NAND the request gates the nmos device at VSS and the other NAND output gates the one at the output. F1 is driven by an inverter whose input is N1 and whose pmos source is N2, not VDD, and F2 by the mirror image. While the latch is metastable N1 and N2 lie within a threshold of each other, so both filter pmos devices are off and both filter nmos devices hold F1 and F2 low. Once the latch has resolved, the winning side has its NAND output low and the other one high, and only then does its pmos pass the high level of the other NAND output to its filter output.
+
+B1 and B2 are the inverted filter outputs, and G1 = !(B1 | G2), G2 = !(B2 | G1). The two NOR gates form a second latch whose set inputs are the filter outputs, so a grant can rise only while the other grant is low. Without it both grants of a hand-over switch from the same edge of the NAND pair (N1 rising and N2 falling one gate later), each at the rate that its own load allows, and a heavily loaded grant that falls is still high when a lightly loaded one has risen. With it the rising grant is held by the NOR nmos device that the falling grant drives, so the highest level that both grants reach at once is about the switching threshold of the NOR for its interlock input. The grant stage adds no load to N1 and N2 beyond the filter, so tau is set by the NAND pair as before.
 
 | device | gate | source and drain | W (um) | L (um) |
 |---|---|---|---|---|
 | NAND pmos, four | R1, N2 (N1 side); R2, N1 (N2 side) | VDD and the NAND output | 0.94 | 0.13 |
 | NAND nmos stack, two per side | request at VSS, other output above | VSS and the NAND output | 0.70 | 0.13 |
-| filter pmos, two | own NAND output | other NAND output and the grant | 0.60 | 0.13 |
-| filter nmos, two | own NAND output | VSS and the grant | 0.40 | 0.13 |
+| filter pmos, two | own NAND output | other NAND output and the filter output | 0.60 | 0.13 |
+| filter nmos, two | own NAND output | VSS and the filter output | 0.40 | 0.13 |
+| inverter, two | F1; F2 | B1; B2 | 1.12 and 0.74 | 0.13 |
+| NOR pmos stack, two per side | B1 at VDD, G2 at G1 (G1 side) | VDD and the grant | 1.12 | 0.13 |
+| NOR nmos, two per side | B1 and G2 (G1 side) | VSS and the grant | 0.74 | 0.13 |
 
 The NAND devices are close to the kit's sg13g2_nand2_1 (0.74 and 1.12 um), narrowed so that the band between the rows can hold the two crossing pads (see Layout). The filter devices are small because they load the cross-coupled nodes and so lengthen tau. On an earlier schematic with 1.00 um NAND pmos devices and 2 fF on each grant, filters of 0.6/0.4, 0.4/0.3 and 1.0/0.7 um (pmos/nmos) gave tau of 44, 41 and 52 ps at tt and 80, 74 and 95 ps at ss, with a losing-grant excursion of 9 to 13 mV. Every size tried kept the excursion below 20 mV, so the filter was sized for tau and area, not for the glitch.
 
+The NOR gates have the sizes of the kit's sg13g2_nor2_1, so each grant drives as that gate does. The interlock input sits next to the output in the pmos stack. The inverters fill the rows, so no channel is narrowed in the grant stage.
+
 ## Layout
 
-The cell is 9 sites wide (4.32 by 3.78 um, 16.33 um2) on the single-height template. Each row holds two diffusion strips of three gates each. From left to right the gate columns are N2 (G2 filter), R1, N2 (NAND 1), then N1 (NAND 2), R2, N1 (G1 filter), with the same net in both rows of every column. The outer and inner columns of each NAND output are joined by a poly bar above the pmos rows, which clears the R1 and R2 endcaps by 0.18 um. In the band between the rows the inner N2 column reaches its output strap on a poly line under the N1 strap, and the inner N1 column on a second line above it under the N2 strap. These are the two crossings that the cross-coupling needs. The two lines must lie 0.48 um apart, which sets the band at 0.92 um and the row widths at 0.70 and 0.94 um. All four pins sit on Metal1 track 4 (y = 1.68 um), on Metal2 tracks 1 (G2), 2 (R1), 7 (R2) and 8 (G1).
+The cell is 18 sites wide (8.64 by 3.78 um, 32.66 um2) on the single-height template. The latch takes the left 9 sites, the grant stage the rest.
 
-Eight sites cannot hold the cell. The pmos network has four nodes of odd degree (N1, N2, G1 and G2), so it needs two diffusion strips, and each strip of three gates and four contacted regions is 1.91 um long with the narrow filter device. Two strips, the 0.21 um Activ space between them and 0.105 um to each cell edge come to 4.24 um, against 3.84 um for eight sites.
+Each latch row holds two diffusion strips of three gates each. From left to right the gate columns are N2 (F2 filter), R1, N2 (NAND 1), then N1 (NAND 2), R2, N1 (F1 filter), with the same net in both rows of every column. The outer and inner columns of each NAND output are joined by a poly bar above the pmos rows, which clears the R1 and R2 endcaps by 0.18 um. In the band between the rows the inner N2 column reaches its output strap on a poly line under the N1 strap, and the inner N1 column on a second line above it under the N2 strap. These are the two crossings that the cross-coupling needs. The two lines must lie 0.48 um apart, which sets the band at 0.92 um and the row widths at 0.70 and 0.94 um. The pmos network has four nodes of odd degree (N1, N2, F1 and F2), so it needs two diffusion strips.
+
+The grant stage has one nmos strip and two pmos strips, with the gate columns F1, B1, G2, G1, B2 and F2. The pmos row breaks between the G2 and G1 columns, where the two grants have their pmos contacts, and the nmos row has a VSS contact there. F1 reaches its inverter on a poly line under the B1 strap, from a pad beside the F1 filter contact. F2 crosses the latch on Metal2 at y = 2.235 um, clear of the pin vias on Metal1 track 4, and lands on a pad joined to its gate, which B2 surrounds on its way from its nmos contact to its gate and on to its pmos contact. Each grant reaches the gate of the other grant's NOR on a poly line under the other grant's strap, the two lines 0.48 um apart. The stage rows are 0.74 and 1.12 um wide and keep their gates 0.30 um from the tap implants.
+
+| pin | Metal2 track | x (um) |
+|---|---|---|
+| R1 | 2 | 0.96 |
+| R2 | 7 | 3.36 |
+| G1 | 12 | 5.76 |
+| G2 | 14 | 6.72 |
+
+Every pin is a Metal1 bar on Metal1 track 4 (y = 1.68 um). The Metal2 line of F2 is an obstruction in the LEF, so a pin via can leave the cell on Metal2 downwards only.
 
 ## Metastability bench
 
