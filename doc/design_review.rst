@@ -168,7 +168,7 @@ Before design work the plan was given to reviewers who had no part in it. Each r
      - Every input port must have a constrained path as well as every input pin of a library cell.
      - tests/test_blocktiming.py, test_removed_input_delay_is_caught.
    * - W9
-     - A hand-over held both grants above VDD/2 when the falling grant carried more load (217 ps at 65 fF against 1 fF, tt).
+     - A hand-over held both grants above VDD/2 when the falling grant carried more load (219 ps at 65 fF against 1 fF, tt).
      - high
      - Each grant is the NOR of its inverted filter output and the other grant.
      - Spec row mutex_handover_exclusion.

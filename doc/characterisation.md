@@ -65,21 +65,23 @@ Every run below characterised on this machine from the extracted netlists of its
 | `make datasheet WORKERS=8` (kit-char) at commit b738fae, 8 cores | sg13g2_inv_1, sg13g2_dlhq_1 | 8 | 114 | 998 | 156 |
 | `make datasheet WORKERS=8` (lib) at commit 62b029c, 8 cores shared with other runs | the nine library cells | 8 | 766 | 5709 | 1313 |
 | `make datasheet WORKERS=8` (kit-char) at commit 62b029c, 8 cores shared with other runs | sg13g2_inv_1, sg13g2_dlhq_1 | 8 | 114 | 901 | 220 |
+| `make datasheet WORKERS=4` (lib) at commit c96474f, 8 cores shared with other runs | the nine library cells | 4 | 766 | 6718 | 1898 |
+| `make datasheet WORKERS=4` (kit-char) at commit c96474f, 8 cores shared with other runs | sg13g2_inv_1, sg13g2_dlhq_1 | 4 | 114 | 901 | 227 |
 
-The simulations and CPU time of each cell in the run at 62b029c:
+The simulations and CPU time of each cell in the run at c96474f:
 
 | cell | simulations at one corner | CPU time at tt (s) | CPU time at ss (s) |
 |---|---|---|---|
-| sentry_schmitt_1 | 16 | 41.7 | 42.8 |
-| sentry_celem2_1 | 34 | 102.4 | 94.6 |
-| sentry_acelem2_1 | 34 | 91.9 | 90.2 |
-| sentry_celem3_1 | 56 | 174.3 | 180.8 |
-| sentry_celem2r_1 | 66 | 228.7 | 243.6 |
-| sentry_handshake_1 | 34 | 115.9 | 116.0 |
-| sentry_mutex_1 | 61 | 292.0 | 276.4 |
-| sentry_pdfsr_1 | 469 at tt, 485 at ss | 1039.0 | 1069.8 |
-| sentry_hlrlatch_1 | 449 at tt, 466 at ss | 756.2 | 752.6 |
-| sg13g2_inv_1 | 16 | 18.7 | 19.0 |
-| sg13g2_dlhq_1 | 424 at tt, 442 at ss | 422.4 | 441.3 |
+| sentry_schmitt_1 | 16 | 48.8 | 44.2 |
+| sentry_celem2_1 | 34 | 100.3 | 103.1 |
+| sentry_acelem2_1 | 34 | 93.4 | 94.1 |
+| sentry_celem3_1 | 56 | 188.0 | 177.7 |
+| sentry_celem2r_1 | 66 | 247.4 | 248.2 |
+| sentry_handshake_1 | 34 | 147.1 | 131.9 |
+| sentry_mutex_1 | 61 | 595.4 | 561.6 |
+| sentry_pdfsr_1 | 469 at tt, 485 at ss | 1067.8 | 1185.0 |
+| sentry_hlrlatch_1 | 449 at tt, 466 at ss | 856.2 | 828.0 |
+| sg13g2_inv_1 | 16 | 16.6 | 15.6 |
+| sg13g2_dlhq_1 | 424 at tt, 442 at ss | 432.5 | 436.0 |
 
-Almost all of a latch's time goes into the four setup and hold tables and the pulse width search, about ten simulations a table point. The nine cells took 5709 CPU-s at both corners in the run at 62b029c, of which sentry_pdfsr_1 took 2109 and sentry_hlrlatch_1 1509, above the budget of about 2,500 CPU-s. The pulse width search added 72 and 76 simulations (107 and 151 CPU-s) to sentry_pdfsr_1 at tt and ss, against the run at 218d81a. The figure stands in signoff/pending until the constraint searches are made cheaper (a coarser time step away from the edges, or fewer simulations a point).
+Almost all of a latch's time goes into the four setup and hold tables and the pulse width search, about ten simulations a table point. The nine cells took 6718 CPU-s at both corners in the run at c96474f, of which sentry_pdfsr_1 took 2253 and sentry_hlrlatch_1 1684, above the budget of about 2,500 CPU-s. The machine was shared with other runs, and the same cells took 5709 CPU-s in the run at 62b029c, before sentry_mutex_1 had its grant stage. The pulse width search added 72 and 76 simulations (107 and 151 CPU-s) to sentry_pdfsr_1 at tt and ss, against the run at 218d81a. The figure stands in signoff/pending until the constraint searches are made cheaper (a coarser time step away from the edges, or fewer simulations a point).

@@ -1,7 +1,7 @@
 <!-- written by python -m libsentry.datasheet from build/char; do not edit -->
 # Datasheet
 
-Every figure below comes from the characterisation run `make lib kit-char` on the tree at commit 62b029c, at the tt corner of signoff/libsentry.limits.toml, on the netlists that `signoff extract` writes. Delays and transitions are read at the kit's middle grid point, input slew 0.3294 ns and load 0.0648 pF. The nearest kit cell is characterised by the same code from its own extracted layout, so the columns compare like with like.
+Every figure below comes from the characterisation run `make lib kit-char` on the tree at commit c96474f, at the tt corner of signoff/libsentry.limits.toml, on the netlists that `signoff extract` writes. Delays and transitions are read at the kit's middle grid point, input slew 0.3294 ns and load 0.0648 pF. The nearest kit cell is characterised by the same code from its own extracted layout, so the columns compare like with like.
 
 ## sentry_schmitt_1
 
@@ -183,24 +183,24 @@ The kit has no cell of this function.
 
 | figure | sentry_mutex_1 |
 |---|---|
-| area (um2) | 16.33 |
-| R1 to G1 when !R2, rise delay (ps) | 618.1 |
-| R1 to G1 when !R2, rise transition (ps) | 643.9 |
-| R1 to G1, fall delay (ps) | 462.0 |
-| R1 to G1, fall transition (ps) | 380.2 |
-| R1 to G2 when R2, rise delay (ps) | 688.4 |
-| R1 to G2 when R2, rise transition (ps) | 643.9 |
-| R2 to G2 when !R1, rise delay (ps) | 618.1 |
-| R2 to G2 when !R1, rise transition (ps) | 643.9 |
-| R2 to G1 when R1, rise delay (ps) | 688.4 |
-| R2 to G1 when R1, rise transition (ps) | 643.9 |
-| R2 to G2, fall delay (ps) | 462.0 |
-| R2 to G2, fall transition (ps) | 380.2 |
-| R1 capacitance (fF) | 2.79 |
-| R2 capacitance (fF) | 2.79 |
-| R1 to G1 rise plus fall internal energy (fJ) | 24.25 |
-| R1 to G2 rise plus fall internal energy (fJ) | 16.81 |
-| R2 to G2 rise plus fall internal energy (fJ) | 24.32 |
-| R2 to G1 rise plus fall internal energy (fJ) | 16.94 |
-| leakage, mean of states (pW) | 172.6 |
-| leakage, highest state (pW) | 179.5 |
+| area (um2) | 32.66 |
+| R1 to G1 when !R2, rise delay (ps) | 648.2 |
+| R1 to G1 when !R2, rise transition (ps) | 557.3 |
+| R1 to G1, fall delay (ps) | 389.5 |
+| R1 to G1, fall transition (ps) | 214.4 |
+| R1 to G2 when R2, rise delay (ps) | 735.8 |
+| R1 to G2 when R2, rise transition (ps) | 557.4 |
+| R2 to G2 when !R1, rise delay (ps) | 657.5 |
+| R2 to G2 when !R1, rise transition (ps) | 557.3 |
+| R2 to G1 when R1, rise delay (ps) | 729.2 |
+| R2 to G1 when R1, rise transition (ps) | 557.4 |
+| R2 to G2, fall delay (ps) | 397.4 |
+| R2 to G2, fall transition (ps) | 214.6 |
+| R1 capacitance (fF) | 2.77 |
+| R2 capacitance (fF) | 2.76 |
+| R1 to G1 rise plus fall internal energy (fJ) | 59.77 |
+| R1 to G2 rise plus fall internal energy (fJ) | 40.69 |
+| R2 to G2 rise plus fall internal energy (fJ) | 60.19 |
+| R2 to G1 rise plus fall internal energy (fJ) | 40.59 |
+| leakage, mean of states (pW) | 417.9 |
+| leakage, highest state (pW) | 432.7 |

@@ -14,7 +14,7 @@ The node names N1 and N2 are labelled as plain Metal1 text in the layout, so tha
 
 N1 = !(R1 & N2) and N2 = !(R2 & N1). In each NAND the request gates the nmos device at VSS and the other NAND output gates the one at the output. F1 is driven by an inverter whose input is N1 and whose pmos source is N2, not VDD, and F2 by the mirror image. While the latch is metastable N1 and N2 lie within a threshold of each other, so both filter pmos devices are off and both filter nmos devices hold F1 and F2 low. Once the latch has resolved, the winning side has its NAND output low and the other one high, and only then does its pmos pass the high level of the other NAND output to its filter output.
 
-B1 and B2 are the inverted filter outputs, and G1 = !(B1 | G2), G2 = !(B2 | G1). The two NOR gates form a second latch whose set inputs are the filter outputs, so a grant can rise only while the other grant is low. Without it both grants of a hand-over switch from the same edge of the NAND pair (N1 rising and N2 falling one gate later), each at the rate that its own load allows, and a heavily loaded grant that falls is still high when a lightly loaded one has risen. With it the rising grant is held by the NOR nmos device that the falling grant drives, so the highest level that both grants reach at once is about the switching threshold of the NOR for its interlock input. The grant stage adds no load to N1 and N2 beyond the filter, so tau is set by the NAND pair as before.
+B1 and B2 are the inverted filter outputs, and G1 = !(B1 | G2), G2 = !(B2 | G1). The two NOR gates form a second latch whose set inputs are the filter outputs, so a grant can rise only while the other grant is low. Both grants of a hand-over are set off by the same edge of the NAND pair (N1 rising and N2 falling one gate later), and each would switch at the rate that its own load allows. The rising grant is held instead by the NOR nmos device that the falling grant drives, so the highest level that both grants reach at once is about the switching threshold of the NOR for its interlock input, whatever the loads. The grant stage adds no load to N1 and N2 beyond the filter, so tau is set by the NAND pair.
 
 | device | gate | source and drain | W (um) | L (um) |
 |---|---|---|---|---|
@@ -51,7 +51,7 @@ Every pin is a Metal1 bar on Metal1 track 4 (y = 1.68 um). The Metal2 line of F2
 
 The [[bench]] mutex_metastability of signoff/libsentry.toml runs `python -m libsentry.mutex` at tt and ss on the netlist of `signoff extract`. Every run is one ngspice thread with a transient step of at most 2 ps. Each grant carries 1 fF, the smallest load of the kit's grid. Both requests rise with the kit's fastest slew (31 ps from rail to rail). The earlier one starts at 1 ns and the run ends 4 ns after the later one.
 
-The extracted layout is not exactly symmetric, so the skew at which neither request wins is not zero (30 as at tt, 181 as at ss, R1 leading). A bisection on the skew first finds this balance point, from a bracket of 100 fs either side of zero, until the bracket is narrower than 0.01 as. The sweep then runs 15 offsets from the balance point, in half decades from 10 ps down to 1 as, once with R1 ahead and once with R2 ahead. The delay of a run is the time from the later request to the first grant, both at VDD/2.
+The extracted layout is not exactly symmetric, so the skew at which neither request wins is not zero (8.0 fs at tt, 13.5 fs at ss, R2 leading). A bisection on the skew first finds this balance point, from a bracket of 100 fs either side of zero, until the bracket is narrower than 0.01 as. The sweep then runs 15 offsets from the balance point, in half decades from 10 ps down to 1 as, once with R1 ahead and once with R2 ahead. The delay of a run is the time from the later request to the first grant, both at VDD/2.
 
 Near the balance point the delay grows as -tau ln(offset). tau is the negative slope of a least-squares line of the delay against ln(offset) over the nine offsets from 10 as to 100 fs. Above about 1 ps the delay leaves the line, and below about 1 as the solver's own noise decides. Each point of the window must lie within 0.1 tau of the line.
 
@@ -67,11 +67,44 @@ Near the balance point the delay grows as -tau ln(offset). tau is the negative s
 
 The run is void, and no figure is printed, when ngspice fails or its waveform is incomplete, when the netlist lacks a net N1 or N2, when the earlier request does not win at either end of the first bracket, when a run of the sweep grants the later request or ends without one grant at each rail, and when the fit has fewer than five points, a delay that does not grow as the offset shrinks, or a point that strays more than 0.1 tau from the line.
 
+## Metastability results
+
+The figures come from `signoff run signoff/libsentry.toml` at commit c96474f, on the extracted netlist. Both rows of the specification were met at both corners.
+
+| figure | tt | ss | limit |
+|---|---|---|---|
+| mutex_both_granted | 0 | 0 | at most 0 |
+| mutex_grant_glitch_mv | 35.61 | 30.52 | at most 100 |
+| mutex_tau_ps | 43.11 | 80.01 | |
+| mutex_tau_r1_ps | 43.11 | 80.01 | |
+| mutex_tau_r2_ps | 43.10 | 79.99 | |
+| mutex_grant_ps | 245.9 | 433.7 | |
+| mutex_balance_fs | -8.03 | -13.46 | |
+| mutex_metastable_mv | 606.6 | 545.0 | |
+| runs | 57 | 57 | |
+
+The losing grant rises by the same 35.5 mV at tt in every run, from 10 ps down to the balance point. In the run nearest the balance point its peak comes 14 ps before the winning grant crosses VDD/2, so the excursion is coupling from the rising grant through the interlock devices of the other NOR, whose gates it drives and whose drains are the losing grant, not leakage through the filter.
+
+## Cross-check
+
+tests/test_mutex.py compares tau with the exponent of the linearised pair on the same extracted netlist at tt. A DC sweep with R1 and R2 at VDD forces N1 and N2 to one level through zero-volt sources and finds the level at which they carry no current, which is the metastable point. An AC run at that point then drives N1 and N2 in antiphase (0.5 V each at 100 MHz) and reads the differential admittance Y11 - Y12 = G + j 2 pi f C. The pair diverges as exp(t / tau) with tau = C / -G.
+
+| quantity | tt | ss |
+|---|---|---|
+| metastable point, DC | 606.6 mV | 545.0 mV |
+| N1 and N2 in the slowest run of the bench | 606.6 mV | 545.0 mV |
+| differential C | 8.58 fF | 8.41 fF |
+| differential G | -197.8 uS | -104.8 uS |
+| tau = C / -G | 43.39 ps | 80.24 ps |
+| tau of the bench | 43.11 ps | 80.01 ps |
+
+The test runs at tt only. It finds the balance point by the bench's bisection to 0.1 fs and sweeps five offsets from 1 fs to 100 fs about it, and requires each order's tau within 20 % of C / -G and the metastable level within 30 mV. The C, G and tau columns come from the same functions, called once outside the test on the extracted netlist of commit c96474f.
+
 ## Hand-over bench
 
 The [[bench]] mutex_handover of signoff/libsentry.toml runs `python -m libsentry.handover` at tt and ss on the netlists of `signoff extract` for sentry_mutex_1 and sg13g2_nor2b_1. The cell is driven as in block/sentry_block.v. Each request is the output Y of a sg13g2_nor2b_1 claim gate with B_N tied to VDD, so the request rises when the gate's input A falls. A is driven by a ramp with 60 ps edges from rail to rail. Each grant drives the B_N input of one more sg13g2_nor2b_1, whose A is tied to VSS, and a capacitor to VSS. Every run is one ngspice thread with a transient step of at most 2 ps.
 
-In a run the first request's edge on A starts at 0.2 ns and the second request's at 10.2 ns. The first request is released at 11.2 ns, which hands the grant over, and the run ends at 23.2 ns. These gaps are set by 300 fF at ss. In the ss run below, a grant carrying 300 fF reached 0.9 VDD 7.6 ns after the edge on A, both at the first request and in the hand-over. The mirror order raises R2 first and releases it. Six pairs of loads, each in both orders, make 12 runs at each corner. The falling grant is that of the released request.
+In a run the first request's edge on A starts at 0.2 ns and the second request's at 10.2 ns. The first request is released at 11.2 ns, which hands the grant over, and the run ends at 23.2 ns. Each gap leaves a grant that charges 300 fF at ss time to reach 0.9 VDD, which the run requires (see below). The mirror order raises R2 first and releases it. Six pairs of loads, each in both orders, make 12 runs at each corner. The falling grant is that of the released request.
 
 | falling grant | rising grant |
 |---|---|
@@ -96,60 +129,27 @@ The row mutex_handover_exclusion allows no run with both grants above VDD/2. The
 
 The run is void, and no figure is printed, when a netlist is missing or holds no sentry_mutex_1 or sg13g2_nor2b_1 with the expected ports, when ngspice fails or its waveform is incomplete, when the first grant is not above 0.9 VDD or the other not below 0.1 VDD as the second request rises or as the first is released, and when at the end the released grant is not below 0.1 VDD or the other not above 0.9 VDD.
 
-The cell at commit e087bdd fails the row at both corners, in the same six runs. `signoff sim signoff/libsentry.toml mutex_handover --corner tt` and `--corner ss` at that commit, on the extracted netlists, gave the values below. The two orders agreed within 0.1 mV and 0.1 ps, so each pair of loads has one row.
+The figures below come from `signoff run signoff/libsentry.toml` at commit c96474f, on the extracted netlists. The row was met at both corners. The two orders agree within 21 mV, and the table gives the higher of the two.
 
-| falling, rising load | peak, tt | overlap, tt | hand-over, tt | peak, ss | overlap, ss | hand-over, ss |
-|---|---|---|---|---|---|---|
-| 1 fF, 1 fF | 69.1 mV | 0 | 158.0 ps | 64.8 mV | 0 | 254.3 ps |
-| 20 fF, 1 fF | 681.8 mV | 24.2 ps | 156.4 ps | 632.0 mV | 46.2 ps | 251.9 ps |
-| 65 fF, 1 fF | 968.9 mV | 219.3 ps | 155.9 ps | 882.1 mV | 374.8 ps | 251.3 ps |
-| 300 fF, 1 fF | 1126.2 mV | 1202.5 ps | 155.8 ps | 1002.0 mV | 1974.4 ps | 250.5 ps |
-| 300 fF, 300 fF | 520.0 mV | 0 | 2204.1 ps | 479.1 mV | 0 | 3477.0 ps |
-| 1 fF, 300 fF | 11.0 mV | 0 | 2205.7 ps | 9.6 mV | 0 | 3480.1 ps |
-
-| figure | tt | ss | limit |
-|---|---|---|---|
-| mutex_handover_both_granted | 6 | 6 | at most 0 |
-| mutex_handover_peak_pct | 93.85 | 92.78 | |
-| mutex_handover_overlap_ps | 1202.5 | 1974.4 | |
-| mutex_handover_ps | 2205.7 | 3480.1 | |
-
-A corner takes about 2 minutes of one core (114 s at tt and 135 s at ss in these runs). The rising grant is charged from the released side's NAND output through its filter pmos, and the falling grant is discharged by its filter nmos alone, so a heavy falling grant is still high when a light rising grant has passed VDD/2.
-
-tests/test_handover.py runs tests/cases/mutex/no_interlock.spice, a copy of the schematic at commit 64dddba, at tt with 65 fF on the falling grant and 1 fF on the rising one, and requires both grants above VDD/2. This case is kept once the cell is mended, to show that the bench still finds the fault. In the same deck, meas statements of ngspice take min(G1, G2) as (v(g1) + v(g2) - |v(g1) - v(g2)|) / 2 and measure its peak, the time between its crossings of VDD/2 and the hand-over time. The bench's figures must agree with them within 1 mV and 0.5 ps. At commit e087bdd the run gave 971.7 mV, 218.8 ps and 164.3 ps. The judging of a run and the figures are tested on made-up waveforms: min(G1, G2) at 0.499 and 0.501 of VDD, unequal peaks, overlaps and hand-over times in both orders of the runs, a first grant that has not settled before the release, a hand-over that does not complete, a missing netlist, a netlist without sg13g2_nor2b_1 and tests/cases/mutex/garbled.spice.
-
-## Results
-
-The figures come from `signoff run signoff/libsentry.toml --only spec -j 2` at commit 05d3069, on the extracted netlist. Both rows of the specification were met. The check as a whole failed only because signoff/pending still holds the two rows of the mutex.
+| falling, rising load | peak, tt | hand-over, tt | peak, ss | hand-over, ss |
+|---|---|---|---|---|
+| 1 fF, 1 fF | 33.2 mV | 269.0 ps | 28.4 mV | 431.6 ps |
+| 20 fF, 1 fF | 169.5 mV | 298.3 ps | 157.4 mV | 484.4 ps |
+| 65 fF, 1 fF | 322.6 mV | 427.5 ps | 285.8 mV | 705.9 ps |
+| 300 fF, 1 fF | 462.3 mV | 1029.3 ps | 413.3 mV | 1708.9 ps |
+| 300 fF, 300 fF | 125.5 mV | 3028.9 ps | 111.4 mV | 4889.5 ps |
+| 1 fF, 300 fF | 3.3 mV | 2007.7 ps | 3.0 mV | 3167.6 ps |
 
 | figure | tt | ss | limit |
 |---|---|---|---|
-| mutex_both_granted | 0 | 0 | at most 0 |
-| mutex_grant_glitch_mv | 8.80 | 11.23 | at most 100 |
-| mutex_tau_ps | 43.00 | 79.51 | |
-| mutex_tau_r1_ps | 42.92 | 79.51 | |
-| mutex_tau_r2_ps | 43.00 | 79.50 | |
-| mutex_grant_ps | 122.1 | 235.9 | |
-| mutex_balance_fs | 0.0303 | 0.181 | |
-| mutex_metastable_mv | 606.6 | 545.0 | |
-| runs | 57 | 57 | |
+| mutex_handover_both_granted | 0 | 0 | at most 0 |
+| mutex_handover_peak_pct | 38.53 | 38.27 | |
+| mutex_handover_overlap_ps | 0 | 0 | |
+| mutex_handover_ps | 3028.9 | 4889.5 | |
 
-Each corner took about 65 s of one core. The losing grant rises by about 8 mV even at a skew of 10 ps, so most of the excursion is coupling from the request edges and from N1 and N2, not leakage through the filter.
+The peak grows with the load of the falling grant against that of the rising one and is highest at 300 fF against 1 fF, where the rising grant follows the falling one down to the NOR threshold.
 
-## Cross-check
-
-tests/test_mutex.py compares tau with the exponent of the linearised pair on the same extracted netlist at tt. A DC sweep with R1 and R2 at VDD forces N1 and N2 to one level through zero-volt sources and finds the level at which they carry no current, which is the metastable point. An AC run at that point then drives N1 and N2 in antiphase (0.5 V each at 100 MHz) and reads the differential admittance Y11 - Y12 = G + j 2 pi f C. The pair diverges as exp(t / tau) with tau = C / -G.
-
-| quantity | tt | ss |
-|---|---|---|
-| metastable point, DC | 606.6 mV | 545.0 mV |
-| N1 and N2 in the slowest run of the bench | 606.6 mV | 545.0 mV |
-| differential C | 8.54 fF | 8.37 fF |
-| differential G | -197.8 uS | -104.8 uS |
-| tau = C / -G | 43.19 ps | 79.86 ps |
-| tau of the bench | 43.00 ps | 79.51 ps |
-
-The test runs at tt only, with a sweep of five offsets from 1 fs to 100 fs about zero skew, and requires each order's tau within 20 % of C / -G and the metastable level within 30 mV. The ss column comes from the same functions, called once outside the test at commit 05d3069.
+tests/test_handover.py runs the bench on tests/cases/mutex/no_interlock.spice (see Test cases). In the same deck, meas statements of ngspice take min(G1, G2) as (v(g1) + v(g2) - |v(g1) - v(g2)|) / 2 and measure its peak, the time between its crossings of VDD/2 and the hand-over time. The bench's figures must agree with them within 1 mV and 0.5 ps. The judging of a run and the figures are tested on made-up waveforms: min(G1, G2) at 0.499 and 0.501 of VDD, unequal peaks, overlaps and hand-over times in both orders of the runs, a first grant that has not settled before the release, a hand-over that does not complete, a missing netlist, a netlist without sg13g2_nor2b_1 and tests/cases/mutex/garbled.spice.
 
 ## Test cases
 
@@ -158,6 +158,7 @@ The test runs at tt only, with a sweep of five offsets from 1 fs to 100 fs about
 | tests/cases/mutex/no_filter.spice | schematic with each grant a plain inverter of its own NAND output | glitch above 100 mV or both granted | glitch 148 mV at 100 fs and 358 mV at 1 fs, never both |
 | tests/cases/mutex/labels_renamed.spice | N1 and N2 renamed | the run fails | fails, no net n1, n2 |
 | tests/cases/mutex/garbled.spice | a device line cut short | the run fails | fails in ngspice |
+| tests/cases/mutex/no_interlock.spice | schematic without the NOR stage (commit 64dddba), hand-over bench at 65 fF against 1 fF | both grants above VDD/2 | min(G1, G2) peaks at 971.7 mV, both above VDD/2 for 218.8 ps, at commit e087bdd |
 
 The fit, the figures and the judging of one run are tested on made-up data: the slope of a made-up sweep in both orders of its points, a point just inside and just past the 0.1 tau bound, four and five points in the window, unequal tau, grant delay and glitch in both orders, a losing grant at 0.599 and 0.601 of VDD, and a bisection that finds made-up balance points on either side of zero.
 
@@ -167,19 +168,19 @@ The cell is kind "mutex" in libsentry/cells.py. The characteriser reads a statet
 
 Requests that rise together are kept out of signoff's logic check by `vectors` in the [[cell]] entry of sentry_mutex_1: fourteen single-request edges that visit each of the five stable states and take each of the ten transitions between them. R1 rising from no grant is taken once more at the end, because the arcs check did not take it from the first vector and left that arc and the energy of G1 unsimulated.
 
-The cell was characterised at tt and ss with `python -m libsentry.characterize --cell sentry_mutex_1 --workers 2` at commit 05d3069 into a scratch folder (122 jobs, 544 CPU-s), and that Liberty was given to `signoff run --only liberty,logic,arcs` in a scratch configuration with only this cell. Liberty, logic and arcs all passed at both corners, and OpenSTA and Yosys read the file with no complaint. A second form with function "R1&!G2" and "R2&!G1" and no statetable passed the same checks. In a full read (not -lib), Yosys makes the statetable form's outputs undriven wires and reports a logic loop in the function form. The statetable form is written, as for the C-elements.
+The cell was characterised with the library by `make datasheet WORKERS=4` at commit c96474f, in 61 simulations at each corner (595 CPU-s at tt and 562 at ss). The statetable form is written, as for the C-elements, because in a full read (not -lib) Yosys makes a statetable form's outputs undriven wires and reports a logic loop in a form with function "R1&!G2" and "R2&!G1".
 
-| figure, tt | value |
-|---|---|
-| R1 to G1 rising when !R2, 18.6 ps slew, 1 fF | 90.8 ps |
-| R1 to G1 rising when !R2, 329 ps slew, 64.8 fF | 618.1 ps |
-| R1 to G2 rising when R2 (hand-over), 329 ps slew, 64.8 fF | 688.4 ps |
-| R1 to G1 falling, 329 ps slew, 64.8 fF | 462.0 ps |
-| R1 and R2 capacitance | 2.79 fF |
-| leakage, no request and either request granted | 147.7 and 179.5 pW |
-
-The committed Liberty does not hold the cell yet, so its Verilog model holds the function alone.
+| figure | tt | ss |
+|---|---|---|
+| R1 to G1 rising when !R2, 18.6 ps slew, 1 fF | 194.6 ps | 310.1 ps |
+| R1 to G1 rising when !R2, 329 ps slew, 64.8 fF | 648.2 ps | 996.4 ps |
+| R1 to G2 rising when R2 (hand-over), 329 ps slew, 64.8 fF | 735.8 ps | 1121.7 ps |
+| R1 to G1 falling, 329 ps slew, 64.8 fF | 389.5 ps | 591.5 ps |
+| R1 and R2 capacitance | 2.77 fF | 2.66 fF |
+| leakage, no request and either request granted | 361.7 and 432.7 pW | 2239.4 and 2139.3 pW |
 
 ## Limits
 
-The bench uses one load, one request slew and no mismatch, and the offsets below about 1 as are beneath the solver's resolution, so the fit stops at 10 as. Thermal noise in silicon makes offsets this small meaningless for a single event, although tau itself is a small-signal property. A request that falls while the latch is metastable is not simulated. The grants are driven through the filter pmos in series with a NAND pmos, which is slow into a large load (618 ps at 64.8 fF), so a grant that drives more than a gate or two needs a buffer. The Liberty tables are taken with the other grant unloaded. In the hand-over (R1 falling with R2 high) G2 charges from N1, so a load on G2 slows the fall of G1. With a 640.8 ps slew on R1 and 39 fF on G1 at tt, an own run gave 415.7 ps with G2 unloaded, the table's value, and 446.6 ps with 39 fF on G2, and signoff's arcs check reported ngspice between 390.2 and 446.4 ps and passed the arc.
+The metastability bench uses one load, one request slew and no mismatch, and the offsets below about 1 as are beneath the solver's resolution, so the fit stops at 10 as. Thermal noise in silicon makes offsets this small meaningless for a single event, although tau itself is a small-signal property. A request that falls while the latch is metastable is not simulated. The hand-over bench loads the grants with lumped capacitors at two corners and takes no mismatch.
+
+The Liberty tables are taken with the other grant unloaded. In the hand-over the rising grant waits for the falling one, so a load on the falling grant delays it. With a 640.8 ps slew on R1 and 39 fF on G2 at tt, an own run on the extracted netlist of commit c96474f gave 650.5 ps from R1 to G2 with G1 unloaded, against 646.7 ps in the table, and 730.1 ps with 39 fF on G1. The Verilog model takes the table's delay, so in a gate-level simulation a grant that falls into a much larger load than the other can show an overlap that the cell does not have.
