@@ -45,7 +45,7 @@ F1_PAD = (4.21, 1.68)
 B1_PAD_Y = 1.76
 
 # each grant reaches the other grant's NOR gate on a poly line under the other grant's strap; the
-# two lines lie 0.50 apart so that their pads keep the poly spacing
+# two lines lie 0.48 apart so that their pads keep the poly spacing
 GRANT_BAR_Y = 1.25
 G1_CROSS = (0.155, 1.95)
 G2_CROSS = (-0.155, 1.47)
@@ -140,7 +140,7 @@ def grant_stage(cell, f1_x, f2_x):
     """Inverters of F1 and F2 and the NOR gates that interlock the grants."""
     half = METAL1_MIN / 2
 
-    # nmos: B1, F1, VSS, B1, G1, G2, VSS, G1, G2, B2, VSS, F2, B2; the pmos row breaks between G1 and G2
+    # nmos: B1, F1, VSS, B1, G1, G2, VSS, G1, G2, B2, VSS, F2, B2; the pmos row breaks over the middle VSS
     nmos = cell.row("n", STAGE_LEFT, STAGE_N_BOTTOM, GRANT_N,
                     ["c", 0.13, "c", 0.13, "c", 0.13, ("c", 0.255, 0.255), 0.13, "c", 0.13, "c", 0.13, "c"],
                     [None, None, None, (None, GRANT_BAR_Y - 0.08 - 0.18 - ENDCAP), None, None, None])
@@ -194,7 +194,7 @@ def grant_stage(cell, f1_x, f2_x):
     cell.pin("G1", g1_column - 0.185, PIN_Y - PIN_WIDTH / 2, g1_p + half, PIN_Y + PIN_WIDTH / 2, at=(g1_column, PIN_Y))
     cell.pin("G2", g2_p - half, PIN_Y - PIN_WIDTH / 2, g2_column + 0.185, PIN_Y + PIN_WIDTH / 2, at=(g2_column, PIN_Y))
 
-    # B2 round the F2 landing, with its pad shifted off the G2 side of its gate
+    # B2 round the F2 landing, with its pad shifted away from the F2 gate
     b2_pad = round(b2_gate + 0.065 - 0.15, 6)
     cell.strap(b2_x, n_low, B2_LOW + half)
     cell.strap(b2_x, B2_HIGH - half, p_high)
